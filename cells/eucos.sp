@@ -1,0 +1,42 @@
+* eucos: top level with the lumped input match, degeneration coils and wire loads
+
+.include bias_mirror.sp
+.include lo_buffer.sp
+.include eucos_core.sp
+.include cmfb_amp.sp
+
+* Both loops open: the sense ports and the common-mode control are separate pins here, so the
+* stability bench can break them. eucos below closes them.
+.subckt eucos_open vcc gnd rf lo lob outp outn iref en acq sensep sensen cm_out cm_in rfb
+Xbias vcc gnd iref en tail lo_p lo_n ib1 is2 icm lob vib vcmref bias_mirror
+Xlo vcc gnd lo lob lo_p lo_n lo_buffer
+Xcore vcc gnd vib rfb e1 e2 lo_p lo_n outp outn sensep sensen acq en cm_in ib1 is2 eucos_core
+Xcmfb vcc gnd outp outn vcmref icm cm_out cmfb_amp
+
+* input match: DC block, series coil up to the 100 ohm base feeds, shunt C at the base
+* There is no path from rfb to ground below RF, so base 1 follows vib at baseband.
+Xcblock rf rf_m cap_cmim w=57.7u l=57.7u
+Lmatch rf_m rf_l 4.3n
+Rmatch rf_l rfb 6.6
+Xcshunt rfb gnd cap_cmim w=20u l=20u
+
+* degeneration coils, Q = 10 at 2.44 GHz
+Le1 e1 e1_l 2n
+Rle1 e1_l tail 3.07
+Le2 e2 e2_l 2n
+Rle2 e2_l tail 3.07
+
+* estimated wire loads
+Cw_outp outp gnd 40f
+Cw_outn outn gnd 40f
+Cw_lop lo_p gnd 25f
+Cw_lon lo_n gnd 25f
+Cw_tail tail gnd 20f
+Cw_vib vib gnd 20f
+Cw_cm cm_out gnd 15f
+Cw_vcmref vcmref gnd 10f
+.ends eucos_open
+
+.subckt eucos vcc gnd rf lo lob outp outn iref en acq
+Xopen vcc gnd rf lo lob outp outn iref en acq outp outn cm_ctl cm_ctl rfb eucos_open
+.ends eucos
