@@ -4,20 +4,30 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all typical test measure-test sizing sizing-test signoff pending clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean
 
 all: typical
 
-# whole circuit at the typical corner, every bench, then the table
-typical: $(addprefix build/typical/,$(addsuffix .log,$(BENCHES)))
-	@$(PYTHON) tools/typical_table.py $^
+setup:
+	@tools/setup.sh
+
+# whole circuit at the typical corner, every bench, then signoff's row lines as the table
+typical: setup $(addprefix build/typical/,$(addsuffix .log,$(BENCHES)))
+	@grep -h "^row " $(filter %.log,$^)
 
 build/typical/%.log: cells/*.sp benches/%.sp
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || (cat $@; exit 1)
 
-measure-test:
+measure-test: setup
 	$(PYTHON) -m pytest -q tests
+
+# main curves at typical into doc/plots/
+plots: setup
+	signoff sim $(CONFIG) passband --corner tt
+	signoff sim $(CONFIG) recovery --corner tt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plots.py
 
 sizing:
 	$(PYTHON) sizing/size.py
@@ -25,20 +35,19 @@ sizing:
 sizing-test:
 	$(PYTHON) -m pytest -q tests/test_sizing.py
 
-# every configuration in signoff/, whole, with its time
-signoff:
-	@for config in signoff/*.toml; do \
+# every configuration in signoff/, whole, with its time; the open items are printed either way
+signoff: setup
+	@status=0; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
+	  signoff run $$config || status=1; \
 	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
-pending:
-	@echo "signoff/pending:"; cat signoff/pending
-
-test: measure-test signoff pending
+test: measure-test signoff
 
 clean:
 	rm -rf build

@@ -1,12 +1,14 @@
 EUCOS residual offset, normal mode, LO static in each state
 .include ../cells/eucos.sp
 
-* supply and bias, enabled, normal mode
-Vvcc vcc 0 {vdd}
+* Power-up from zero, then enable with its acquire pulse. A mismatch sample's DC operating
+* point often fails to converge (npn13G2 self-heating goes to NaN), so the settled normal-mode
+* state is reached by the product's own start-up instead, from initial conditions of zero.
+Vvcc vcc 0 pwl(0 0 200n {vdd})
 Iref vcc iref 50u
-Ven en_drive 0 {vdd}
+Ven en_drive 0 pulse(0 {vdd} 300n 1n 1n 1 2)
 Ren en_drive en 1k
-Vacq acq_drive 0 0
+Vacq acq_drive 0 pulse(0 {vdd} 300n 1n 1n 299n 2)
 Racq acq_drive acq 1k
 
 * LO static, state A first
@@ -30,13 +32,13 @@ set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn)
 
-* A static LO makes the settled state an operating point; the transient from it shows that it holds.
-tran 20n 2u 0 20n
+* the normal-mode loop settles with a time constant near 3 us after acquire ends at 0.6 us
+tran 20n 25u 0 20n uic
 let vdiff = v(outp) - v(outn)
 wrdata offset_a.dat vdiff
 
 alter Vlo dc = -0.6325
-tran 20n 2u 0 20n
+tran 20n 25u 0 20n uic
 let vdiff = v(outp) - v(outn)
 wrdata offset_b.dat vdiff
 .endc

@@ -39,7 +39,7 @@ bench row or recorded run that covers the finding.
        slow_cold the tail sink left saturation and the loop opened, and the LO follower saw 1.54 V.
      - blocking
      - only vcmref tracks RL; the other levels follow the quad emitters through replicas
-     - npn_vce row at every corner; headroom table in doc/headroom.rst
+     - npn_vce row at every corner; the headroom table over corners and crossings is still open
    * - R5
      - One input instance a side gives 160 mV of raw output offset, beyond the loop's range in
        about 6 of 30 mismatch samples.
@@ -58,7 +58,7 @@ bench row or recorded run that covers the finding.
        remove by 1.0 us.
      - serious
      - acquire reuses the 32-instance stage-1 array
-     - recorded recovery run over 30 mismatch samples (make recovery-mismatch)
+     - recorded recovery run over 30 mismatch samples, still open
    * - R8
      - The residual-offset sigma was a 27 C figure; at 85 C some sample of 30 could pass 4 mV.
      - minor

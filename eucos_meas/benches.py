@@ -48,12 +48,21 @@ def recovery(folder):
 
 
 def offset(folder):
-    means = []
+    """Settled offset of each static LO state: the mean over the last 0.5 us, with its drift
+    against the mean 2 us earlier to show that the loop has settled."""
+    means, drifts = [], []
     for state in ("a", "b"):
         table = read_table(folder / f"offset_{state}.dat")
         time, out = column(table, "time"), column(table, "vdiff")
-        means.append(window_mean(time, out, time[-1] - 0.5e-6, time[-1]))
-    return {"offset_mv": 1e3 * worst_abs(*means), "offset_a_mv": 1e3 * means[0], "offset_b_mv": 1e3 * means[1]}
+        end = time[-1]
+        means.append(window_mean(time, out, end - 0.5e-6, end))
+        drifts.append(means[-1] - window_mean(time, out, end - 2.5e-6, end - 2.0e-6))
+    return {
+        "offset_mv": 1e3 * worst_abs(*means),
+        "offset_a_mv": 1e3 * means[0],
+        "offset_b_mv": 1e3 * means[1],
+        "offset_drift_mv": 1e3 * worst_abs(*drifts),
+    }
 
 
 def conversion(folder):

@@ -30,28 +30,30 @@ def _crossing(frequency, gain, level, indices):
     return None
 
 
-def corner_above(frequency, response, reference, drop_db=3.0):
-    """Upper corner: first frequency above reference where the gain is drop_db under its value there."""
+def _corner(frequency, response, reference, drop_db, upward):
     frequency = np.asarray(frequency, dtype=float)
     gain = _gain_db(response)
     level = gain_at(frequency, response, reference) - drop_db
     start = int(np.searchsorted(frequency, reference))
-    found = _crossing(frequency, gain, level, list(range(max(start - 1, 0), frequency.size)))
+    if upward:
+        indices = list(range(max(start - 1, 0), frequency.size))
+    else:
+        indices = list(range(min(start, frequency.size - 1), -1, -1))
+    found = _crossing(frequency, gain, level, indices)
     if found is None:
-        raise MeasureError(f"the gain stays within {drop_db:g} dB above {reference:g} Hz up to {frequency[-1]:g} Hz")
+        side, end = ("above", frequency[-1]) if upward else ("below", frequency[0])
+        raise MeasureError(f"the gain stays within {drop_db:g} dB {side} {reference:g} Hz to {end:g} Hz")
     return found
+
+
+def corner_above(frequency, response, reference, drop_db=3.0):
+    """Upper corner: first frequency above reference where the gain is drop_db under its value there."""
+    return _corner(frequency, response, reference, drop_db, upward=True)
 
 
 def corner_below(frequency, response, reference, drop_db=3.0):
     """Lower corner: first frequency below reference where the gain is drop_db under its value there."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = _gain_db(response)
-    level = gain_at(frequency, response, reference) - drop_db
-    start = int(np.searchsorted(frequency, reference))
-    found = _crossing(frequency, gain, level, list(range(min(start, frequency.size - 1), -1, -1)))
-    if found is None:
-        raise MeasureError(f"the gain stays within {drop_db:g} dB below {reference:g} Hz down to {frequency[0]:g} Hz")
-    return found
+    return _corner(frequency, response, reference, drop_db, upward=False)
 
 
 def droop_db(frequency, response, low, reference):

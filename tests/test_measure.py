@@ -43,13 +43,18 @@ def test_unsettled_waveform_fails():
 @pytest.mark.parametrize("name, expected", [("offset_a.dat", 2.5e-3), ("offset_b.dat", -1.2e-3)])
 def test_offset_mean_keeps_its_sign(name, expected):
     table = load(name)
-    mean = window_mean(table["time"], table["vdiff"], 1.5e-6, 2.0e-6)
+    mean = window_mean(table["time"], table["vdiff"], 3.5e-6, 4.0e-6)
     assert mean == pytest.approx(expected, abs=0.05e-3)
 
 
 def test_offset_bench_picks_the_larger_state_in_either_order(tmp_path):
     figures = offset(CASES)
     assert figures["offset_mv"] == pytest.approx(2.5, abs=0.05)
+    def settling_mean(start_us):
+        return 0.4 / 0.5 * (math.exp(-start_us) - math.exp(-start_us - 0.5))
+
+    drift = settling_mean(3.5) - settling_mean(1.5)
+    assert figures["offset_drift_mv"] == pytest.approx(abs(drift), rel=0.02)
     for source, target in (("offset_a.dat", "offset_b.dat"), ("offset_b.dat", "offset_a.dat")):
         (tmp_path / target).write_text((CASES / source).read_text())
     swapped = offset(tmp_path)

@@ -33,10 +33,11 @@ def main():
     time = np.linspace(0, 1e-6, 1001)
     write("settle.dat", {"time": time, "vdiff": 0.1 * np.exp(-time / 80e-9)})
 
-    # offsets of +2.5 mV and -1.2 mV under a 3 mV ripple at 10 MHz, 2 us long
-    time = np.linspace(0, 2e-6, 1001)
+    # offsets of +2.5 mV and -1.2 mV under a 3 mV ripple at 10 MHz, 4 us long; state A still
+    # settles by 0.4 mV * exp(-t / 1 us)
+    time = np.linspace(0, 4e-6, 2001)
     ripple = 3e-3 * np.sin(2 * np.pi * 10e6 * time)
-    write("offset_a.dat", {"time": time, "vdiff": 2.5e-3 + ripple})
+    write("offset_a.dat", {"time": time, "vdiff": 2.5e-3 + 0.4e-3 * np.exp(-time / 1e-6) + ripple})
     write("offset_b.dat", {"time": time, "vdiff": -1.2e-3 + ripple})
 
     # 8 MHz tone of 20 mV on an offset, a slope and a 2.44 GHz ripple, 200 ns at 50 ps
