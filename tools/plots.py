@@ -9,10 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from eucos_meas import read_table  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 OUT = ROOT / "doc" / "plots"
 FOOT = "schematic, tt 3.3 V 27 C, signoff sim; drawn by tools/plots.py"
