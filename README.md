@@ -26,7 +26,7 @@ the outputs 1.1 V below the supply.
 ## Results
 
 Every figure below comes from the schematic (estimated wire loads, no extracted layout), from
-the `signoff run signoff/eucos.toml` step of `.ci/run` on a clean clone on 2026-12-21 (1918 s on
+the `signoff run signoff/eucos.toml` step of `.ci/run` on a clean clone on 2026-12-21 (1788 s on
 eight cores with the stock ngspice), at the three corners of the limits:
 tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The
 residual offset is the worst of 30 fixed-seed mismatch samples at tt. The worst case is the
