@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff headroom crossings clean
 
 all: typical
 
@@ -28,6 +28,13 @@ plots: setup
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+
+# recorded runs at the corners and crossings, written to doc/
+headroom: setup
+	$(PYTHON) tools/records.py headroom
+
+crossings: setup
+	$(PYTHON) tools/records.py crossings
 
 sizing:
 	$(PYTHON) sizing/size.py

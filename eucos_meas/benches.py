@@ -8,6 +8,7 @@ import numpy as np
 
 from .table import MeasureError, column, read_table
 from .waveform import rising_edge, tone_amplitude, window_max_abs, window_mean
+from .headroom import headroom
 from .response import corner_above, corner_below, droop_db, gain_at, phase_margin
 
 # RF drive of the conversion and function benches: -40 dBm into a matched 50 ohm
@@ -162,6 +163,7 @@ BENCHES = {
     "stability": stability,
     "function": function,
     "noise": noise,
+    "headroom": headroom,
 }
 
 
