@@ -58,6 +58,7 @@ def headroom(names):
                 table[name][key] = (margin, level, state)
 
     lines = [
+        "<!-- Written by tools/records.py (make headroom). -->",
         "# Headroom",
         "",
         "Every npn13G2 group's collector-emitter and base-collector voltage, and every MOS current",
@@ -114,6 +115,7 @@ def crossings(names):
 
     described = corners()
     lines = [
+        "<!-- Written by tools/records.py (make crossings). -->",
         "# Crossings",
         "",
         "The shortest bench of each block, run once on the nominal die at the crossings of the",
