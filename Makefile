@@ -42,17 +42,9 @@ sizing:
 sizing-test:
 	$(PYTHON) -m pytest -q tests/test_sizing.py
 
-# every configuration in signoff/, whole, with its time; the open items are printed either way
+# every configuration in signoff/, whole and side by side, each with its time; the open items are printed either way
 signoff: setup
-	@status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done; \
-	echo "signoff/pending:"; cat signoff/pending; \
-	exit $$status
+	@tools/signoff_all.sh
 
 test: measure-test signoff
 
