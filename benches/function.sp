@@ -32,7 +32,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(en)
-tran 16p 1.51u 0 16p
+tran 20p 1.51u 0 20p
 let vdiff = v(outp) - v(outn)
 let enable = v(en)
 wrdata function.dat vdiff enable
