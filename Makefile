@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean recovery-mismatch
 
 all: typical
 
@@ -28,6 +28,12 @@ plots: setup
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+
+# recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
+CORNER ?= tt
+recovery-mismatch: setup
+	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 30 --at tail=15u --out build/recovery-mismatch/$(CORNER)
+	$(PYTHON) -m eucos_meas.mismatch build/recovery-mismatch/$(CORNER)/spec/recovery
 
 sizing:
 	$(PYTHON) sizing/size.py

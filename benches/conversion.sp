@@ -29,7 +29,7 @@ Xdut vcc 0 rf lo lob outp outn iref en acq eucos
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(vcc) i(Vvcc) v(outn) v(xdut.xopen.e1) v(xdut.xopen.e2) v(xdut.xopen.lo_n) v(xdut.xopen.lo_p) v(xdut.xopen.vib) v(xdut.xopen.xbias.col_qe) v(xdut.xopen.xbias.col_tail) v(xdut.xopen.xbias.col_x) v(xdut.xopen.xbias.vb_c) v(xdut.xopen.xcore.xloop.c1n) v(xdut.xopen.xcore.xloop.c1p) v(xdut.xopen.xcore.xloop.e1n) v(xdut.xopen.xcore.xloop.e1p) v(xdut.xopen.xcore.xmixer.qe1) v(xdut.xopen.xcore.xmixer.qe2)
+save v(outp) v(outn) v(vcc) i(Vvcc) v(outn) v(xdut.xopen.e1) v(xdut.xopen.e2) v(xdut.xopen.lo_n) v(xdut.xopen.lo_p) v(xdut.xopen.vib) v(xdut.col_qe) v(xdut.col_tail) v(xdut.xopen.xbias.col_x) v(xdut.xopen.xbias.vb_c) v(xdut.xopen.c1n) v(xdut.xopen.c1p) v(xdut.xopen.e1n) v(xdut.xopen.e1p) v(xdut.xopen.qe1) v(xdut.xopen.qe2)
 tran 10p 200n 0 10p
 let vdiff = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
@@ -37,19 +37,19 @@ let psupply = -v(vcc) * i(Vvcc)
 wrdata conversion.dat vdiff vcm psupply
 
 * collector-emitter voltage of every npn13G2, one vector per distinct node pair
-let vce_input_1 = v(xdut.xopen.xcore.xmixer.qe1) - v(xdut.xopen.e1)
-let vce_input_2 = v(xdut.xopen.xcore.xmixer.qe2) - v(xdut.xopen.e2)
-let vce_quad_p1 = v(outp) - v(xdut.xopen.xcore.xmixer.qe1)
-let vce_quad_n1 = v(outn) - v(xdut.xopen.xcore.xmixer.qe1)
-let vce_quad_p2 = v(outp) - v(xdut.xopen.xcore.xmixer.qe2)
-let vce_quad_n2 = v(outn) - v(xdut.xopen.xcore.xmixer.qe2)
+let vce_input_1 = v(xdut.xopen.qe1) - v(xdut.xopen.e1)
+let vce_input_2 = v(xdut.xopen.qe2) - v(xdut.xopen.e2)
+let vce_quad_p1 = v(outp) - v(xdut.xopen.qe1)
+let vce_quad_n1 = v(outn) - v(xdut.xopen.qe1)
+let vce_quad_p2 = v(outp) - v(xdut.xopen.qe2)
+let vce_quad_n2 = v(outn) - v(xdut.xopen.qe2)
 let vce_follower_p = v(vcc) - v(xdut.xopen.lo_p)
 let vce_follower_n = v(vcc) - v(xdut.xopen.lo_n)
-let vce_stage1_p = v(xdut.xopen.xcore.xloop.c1p) - v(xdut.xopen.xcore.xloop.e1p)
-let vce_stage1_n = v(xdut.xopen.xcore.xloop.c1n) - v(xdut.xopen.xcore.xloop.e1n)
+let vce_stage1_p = v(xdut.xopen.c1p) - v(xdut.xopen.e1p)
+let vce_stage1_n = v(xdut.xopen.c1n) - v(xdut.xopen.e1n)
 let vce_replica_follower = v(vcc) - v(xdut.xopen.xbias.col_x)
-let vce_replica_quad = v(xdut.xopen.xbias.col_x) - v(xdut.xopen.xbias.col_qe)
-let vce_replica_input = v(xdut.xopen.xbias.col_qe) - v(xdut.xopen.xbias.col_tail)
+let vce_replica_quad = v(xdut.xopen.xbias.col_x) - v(xdut.col_qe)
+let vce_replica_input = v(xdut.col_qe) - v(xdut.col_tail)
 let vce_vib_follower = v(xdut.xopen.xbias.vb_c) - v(xdut.xopen.vib)
 wrdata conversion_vce.dat vce_input_1 vce_input_2 vce_quad_p1 vce_quad_n1 vce_quad_p2 vce_quad_n2 vce_follower_p vce_follower_n vce_stage1_p vce_stage1_n vce_replica_follower vce_replica_quad vce_replica_input vce_vib_follower
 .endc

@@ -1,6 +1,6 @@
 * bias_mirror: EUCOS bias currents and levels from iref
 
-.subckt bias_mirror vcc gnd iref en tail ilop ilon ib1 is2 icm lob vib vcmref
+.subckt bias_mirror vcc gnd iref en tail ilop ilon ib1 is2 icm lob vib vcmref ref_gate col_qe lob_sense col_tail vib_sense
 
 * Output sizes in 50 uA NMOS units, ib1 in 10 uA PMOS units
 .param n_is2=8 n_icm=2 n_ib1=1
@@ -14,7 +14,7 @@ XIE2N en_on en_b gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2
 * Reference
 XMRC iref iref nref_s gnd sg13_hv_nmos w=5u l=1u ng=1 ; cascode unit, 10 uA/sq, same density as every output cascode
 XMR nref_s ngate gnd gnd sg13_hv_nmos w=20u l=2u ng=2 ; bottom unit, 2.5 uA/sq; l=2u keeps the tail sink within 3 % from 0.35 to 1.3 V
-XMH help_d iref ngate gnd sg13_hv_nmos w=200u l=1u ng=20 ; follower driving the 18 pF bottom-gate rail; its Vgs puts nref_s near 0.6 V
+XMH help_d ref_gate ngate gnd sg13_hv_nmos w=200u l=1u ng=20 ; follower driving the 18 pF bottom-gate rail; its Vgs puts nref_s near 0.6 V
 XMHB ngate ngate gnd gnd sg13_hv_nmos w=60u l=2u ng=6 ; helper bias, three units
 XSWHP help_d en_b vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 ; drop under 10 mV at 150 uA
 XCREF iref gnd cap_cmim w=26u l=26u ; 1 pF, dominant pole of the reference loop (14 MHz, 75 deg)
@@ -94,7 +94,7 @@ XSWRT col_tail en_b gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ; gives the idle colum
 
 * lob amplifier, holds col_qe at qe_t
 XLT lo_tail pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ; 40 uA
-XLPA lo_d col_qe lo_tail vcc sg13_hv_pmos w=10u l=1u ng=1 ; 2 uA/sq
+XLPA lo_d lob_sense lo_tail vcc sg13_hv_pmos w=10u l=1u ng=1 ; 2 uA/sq
 XLPB lo_o1 qe_t lo_tail vcc sg13_hv_pmos w=10u l=1u ng=1
 XLNA lo_d lo_d gnd gnd sg13_hv_nmos w=8u l=2u ng=1
 XLNB lo_o1 lo_d gnd gnd sg13_hv_nmos w=8u l=2u ng=1
@@ -109,7 +109,7 @@ XCK2 en_on lo_o1 cap_cmim w=16u l=16u ; 0.39 pF, lifts lo_o1 to its working leve
 
 * vib amplifier, holds col_tail at tail_t
 XVT vb_tail pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ; 40 uA
-XVPA vb_d col_tail vb_tail vcc sg13_hv_pmos w=10u l=1u ng=1 ; PMOS pair works down to tail_t = 0.35 V
+XVPA vb_d vib_sense vb_tail vcc sg13_hv_pmos w=10u l=1u ng=1 ; PMOS pair works down to tail_t = 0.35 V
 XVPB vb_o1 tail_t vb_tail vcc sg13_hv_pmos w=10u l=1u ng=1
 XVNA vb_d vb_d gnd gnd sg13_hv_nmos w=8u l=2u ng=1
 XVNB vb_o1 vb_d gnd gnd sg13_hv_nmos w=8u l=2u ng=1

@@ -5,12 +5,16 @@
 .include eucos_core.sp
 .include cmfb_amp.sp
 
-* Both loops open: the sense ports and the common-mode control are separate pins here, so the
-* stability bench can break them. eucos below closes them.
-.subckt eucos_open vcc gnd rf lo lob outp outn iref en acq sensep sensen cm_out cm_in rfb
-Xbias vcc gnd iref en tail lo_p lo_n ib1 is2 icm lob vib vcmref bias_mirror
+* Every loop open: the sense ports, the common-mode control and the break points of the local
+* loops are separate pins, so the stability bench can break each in turn. The local loops break
+* at a gate (ref_gate, lob_sense, vib_sense, load_gate) fed from iref, col_qe, col_tail and load_cm.
+.subckt eucos_break vcc gnd rf lo lob outp outn iref en acq sensep sensen cm_out cm_in rfb
++ ref_gate col_qe lob_sense col_tail vib_sense load_cm load_gate
+Xbias vcc gnd iref en tail lo_p lo_n ib1 is2 icm lob vib vcmref ref_gate col_qe lob_sense col_tail vib_sense
++ bias_mirror
 Xlo vcc gnd lo lob lo_p lo_n lo_buffer
-Xcore vcc gnd vib rfb e1 e2 lo_p lo_n outp outn sensep sensen acq en cm_in ib1 is2 eucos_core
+Xcore vcc gnd vib rfb e1 e2 lo_p lo_n outp outn sensep sensen acq en cm_in ib1 is2
++ qe1 qe2 c1p c1n e1p e1n load_cm load_gate eucos_core
 Xcmfb vcc gnd outp outn vcmref icm cm_out cmfb_amp
 
 * input match: DC block, series coil up to the 100 ohm base feeds, shunt C at the base
@@ -35,8 +39,15 @@ Cw_tail tail gnd 20f
 Cw_vib vib gnd 20f
 Cw_cm cm_out gnd 15f
 Cw_vcmref vcmref gnd 10f
+.ends eucos_break
+
+* The local loops closed, the offset and common-mode loops still open, for the passband bench
+.subckt eucos_open vcc gnd rf lo lob outp outn iref en acq sensep sensen cm_out cm_in rfb
+Xbreak vcc gnd rf lo lob outp outn iref en acq sensep sensen cm_out cm_in rfb
++ iref col_qe col_qe col_tail col_tail load_gate load_gate eucos_break
 .ends eucos_open
 
 .subckt eucos vcc gnd rf lo lob outp outn iref en acq
-Xopen vcc gnd rf lo lob outp outn iref en acq outp outn cm_ctl cm_ctl rfb eucos_open
+Xopen vcc gnd rf lo lob outp outn iref en acq outp outn cm_ctl cm_ctl rfb
++ iref col_qe col_qe col_tail col_tail load_gate load_gate eucos_break
 .ends eucos

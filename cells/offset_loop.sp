@@ -1,6 +1,6 @@
 * offset_loop: two-stage Miller integrator driving the shunt gates
 
-.subckt offset_loop vcc gnd sensep sensen acq en cm_ctl ib1 is2 shp shn
+.subckt offset_loop vcc gnd sensep sensen acq en cm_ctl ib1 is2 shp shn c1p c1n e1p e1n load_cm load_gate
 
 * acq buffer
 XIA1N acq_n acq gnd gnd sg13_hv_nmos w=1u l=0.45u ; small load on the 1 kohm pin
@@ -119,13 +119,13 @@ XMLN c1n load_gate sln vcc sg13_hv_pmos w=10u l=5u
 XRLN vcc sln gnd rppd w=1u l=484u
 
 * collector common mode onto the load gates
-XRCP c1p load_gate gnd rhigh w=0.5u l=1691u ; 5 Mohm, sets the stage 1 gain
-XRCN c1n load_gate gnd rhigh w=0.5u l=1691u
+XRCP c1p load_cm gnd rhigh w=0.5u l=1691u ; 5 Mohm, sets the stage 1 gain
+XRCN c1n load_cm gnd rhigh w=0.5u l=1691u
 * The bypass capacitors let load_gate follow the collectors at once, otherwise
 * the resistor pair and the gate capacitance leave the stage 1 common mode
 * settling over microseconds after enable and acquire.
-XCFP c1p load_gate cap_cmim w=36.5u l=36.5u ; 2 pF, ten times the gate capacitance
-XCFN c1n load_gate cap_cmim w=36.5u l=36.5u
+XCFP c1p load_cm cap_cmim w=36.5u l=36.5u ; 2 pF, ten times the gate capacitance
+XCFN c1n load_cm cap_cmim w=36.5u l=36.5u
 
 * acquire loads, steered like the acquire tails
 XRALP vcc salp gnd rppd w=4u l=61u ; 4 kohm, trimmed so the branch gives 78 uA at the normal load_gate

@@ -19,7 +19,10 @@ def main(argv):
         print(f"eucos_meas {bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

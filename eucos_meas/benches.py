@@ -36,15 +36,28 @@ def worst_abs(*values):
     return max(abs(value) for value in values)
 
 
+# a run that goes on this long after the step window also gives the settled output
+SETTLED_TAIL = 10e-6
+
+
 def recovery(folder):
+    """Largest |output| in each window; with a long tail, also against the settled output, which
+    is the mean over the last 0.5 us with its drift against the mean 2 us earlier."""
     table = read_table(folder / "recovery.dat")
     time, out = column(table, "time"), column(table, "vdiff")
     enable_at = rising_edge(time, column(table, "enable"))
     step_at = rising_edge(time, column(table, "step"))
-    return {
-        "enable_mv": 1e3 * window_max_abs(time, out, enable_at + 1.0e-6, enable_at + 1.5e-6),
-        "step_mv": 1e3 * window_max_abs(time, out, step_at + 1.0e-6, step_at + 1.5e-6),
-    }
+    windows = {"enable": (enable_at + 1.0e-6, enable_at + 1.5e-6), "step": (step_at + 1.0e-6, step_at + 1.5e-6)}
+    figures = {f"{event}_mv": 1e3 * window_max_abs(time, out, *span) for event, span in windows.items()}
+
+    end = time[-1]
+    if end >= step_at + 1.5e-6 + SETTLED_TAIL:
+        settled = window_mean(time, out, end - 0.5e-6, end)
+        figures["settled_mv"] = 1e3 * settled
+        figures["settled_drift_mv"] = 1e3 * (settled - window_mean(time, out, end - 2.5e-6, end - 2.0e-6))
+        for event, span in windows.items():
+            figures[f"{event}_settled_mv"] = 1e3 * window_max_abs(time, out - settled, *span)
+    return figures
 
 
 def offset(folder):
@@ -111,14 +124,31 @@ def rise_to(frequency, response, level):
     return float(10**log_f)
 
 
+MAIN_LOOPS = ("dm", "cm")
+LOCAL_LOOPS = ("ref", "lob", "vib", "stage1_cm")
+MODES = ("normal", "acquire")
+
+
+def smallest_margin(margins):
+    """(name, margin) of the smallest of {name: margin}."""
+    if not margins:
+        raise MeasureError("no loop margin to pick the smallest of")
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
 def stability(folder):
-    figures = {}
-    for loop in ("dm", "cm"):
-        for mode in ("normal", "acquire"):
+    figures, local = {}, {}
+    for loop in MAIN_LOOPS + LOCAL_LOOPS:
+        for mode in MODES:
             table = read_table(folder / f"stability_{loop}_{mode}.dat")
             margin, crossover = phase_margin(column(table, "frequency"), column(table, "loopgain"))
             figures[f"{loop}_{mode}_deg"] = margin
             figures[f"{loop}_{mode}_crossover_mhz"] = crossover / 1e6
+            if loop in LOCAL_LOOPS:
+                local[f"{loop} loop, {mode} mode"] = margin
+    worst, figures["local_deg"] = smallest_margin(local)
+    figures["local_worst"] = f"the {worst}"
     return figures
 
 

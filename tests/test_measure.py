@@ -16,7 +16,16 @@ from eucos_meas import (
     window_max_abs,
     window_mean,
 )
-from eucos_meas.benches import conversion_gain_db, matched_source_volts, offset, rise_to, worst_abs
+from eucos_meas.benches import (
+    conversion_gain_db,
+    matched_source_volts,
+    offset,
+    recovery,
+    rise_to,
+    smallest_margin,
+    stability,
+    worst_abs,
+)
 from eucos_meas.waveform import rising_edge
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -90,6 +99,23 @@ def test_window_extreme_after_the_enable_edge():
     assert largest == pytest.approx(2.2e-3, rel=0.02)
 
 
+def test_recovery_against_the_settled_output():
+    figures = recovery(CASES / "recovery_tail")
+    assert figures["settled_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["enable_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["step_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["enable_settled_mv"] == pytest.approx(2.5, abs=0.02)
+    assert figures["step_settled_mv"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_recovery_without_a_tail_has_no_settled_figures(tmp_path):
+    lines = (CASES / "recovery_tail" / "recovery.dat").read_text().splitlines()
+    (tmp_path / "recovery.dat").write_text("\n".join(lines[:1040]) + "\n")
+    figures = recovery(tmp_path)
+    assert figures["step_mv"] == pytest.approx(1.5, abs=0.02)
+    assert "settled_mv" not in figures
+
+
 def test_window_outside_the_waveform_fails():
     table = load("edge.dat")
     with pytest.raises(MeasureError):
@@ -131,6 +157,65 @@ def test_positive_feedback_has_no_margin():
     table = load("loop.dat")
     margin, _ = phase_margin(table["frequency"], -table["loopgain"])
     assert margin < 0
+
+
+def integrator_margin(second_pole_hz, unity_hz=1e6):
+    """Analytic margin of an integrator through unity_hz with one more pole."""
+    ratio = unity_hz / second_pole_hz
+    crossover = second_pole_hz * math.sqrt((-1 + math.sqrt(1 + 4 * ratio**2)) / 2)
+    return 90 - math.degrees(math.atan(crossover / second_pole_hz))
+
+
+def test_local_margin_is_the_smallest_local_loop():
+    figures = stability(CASES / "stability")
+    assert figures["local_deg"] == pytest.approx(integrator_margin(1.5e6), abs=0.5)
+    assert figures["lob_acquire_deg"] == figures["local_deg"]
+    assert figures["local_worst"] == "the lob loop, acquire mode"
+    assert figures["ref_normal_deg"] == pytest.approx(integrator_margin(3e6), abs=0.5)
+
+    # the main loops have smaller margins still, and must not set the local figure
+    assert figures["dm_normal_deg"] == pytest.approx(integrator_margin(1e6), abs=0.5)
+    assert figures["dm_normal_deg"] < figures["local_deg"]
+
+
+def test_smallest_margin_of_unequal_values_in_both_orders():
+    assert smallest_margin({"ref": 70.0, "vib": 60.0}) == ("vib", 60.0)
+    assert smallest_margin({"vib": 60.0, "ref": 70.0}) == ("vib", 60.0)
+    assert smallest_margin({"lob": -5.0, "ref": 70.0}) == ("lob", -5.0)
+    assert smallest_margin({"ref": 70.0, "lob": -5.0}) == ("lob", -5.0)
+
+
+def test_local_worst_follows_the_loop_in_either_order(tmp_path):
+    for path in (CASES / "stability").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    low = (CASES / "stability" / "stability_lob_acquire.dat").read_text()
+    high = (CASES / "stability" / "stability_vib_normal.dat").read_text()
+    (tmp_path / "stability_lob_acquire.dat").write_text(high)
+    (tmp_path / "stability_vib_normal.dat").write_text(low)
+    figures = stability(tmp_path)
+    assert figures["local_worst"] == "the vib loop, normal mode"
+    assert figures["local_deg"] == pytest.approx(integrator_margin(1.5e6), abs=0.5)
+
+
+def test_missing_local_loop_fails_the_stability_bench(tmp_path):
+    for path in (CASES / "stability").iterdir():
+        if path.name != "stability_stage1_cm_normal.dat":
+            (tmp_path / path.name).write_text(path.read_text())
+    with pytest.raises(MeasureError, match="no such table"):
+        stability(tmp_path)
+
+
+def test_garbled_local_loop_fails_the_stability_bench(tmp_path):
+    for path in (CASES / "stability").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "stability_ref_acquire.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(MeasureError):
+        stability(tmp_path)
+
+
+def test_no_loop_to_pick_fails():
+    with pytest.raises(MeasureError):
+        smallest_margin({})
 
 
 # bad input

@@ -17,6 +17,12 @@ def write(name, columns, header_line=True):
     (HERE / name).write_text(text)
 
 
+def integrator_loop(frequency, second_pole_hz):
+    """Loop gain of an integrator through 1 MHz with a second pole."""
+    s = 2j * math.pi * frequency
+    return (2 * math.pi * 1e6 / s) / (1 + s / (2 * math.pi * second_pole_hz))
+
+
 def write_complex(name, frequency, **responses):
     names = ["frequency"]
     columns = [frequency]
@@ -29,6 +35,7 @@ def write_complex(name, frequency, **responses):
 
 
 def main():
+    (HERE / "recovery_tail").mkdir(exist_ok=True)
     # exponential settling: 100 mV start, tau 80 ns, 1 mV band, settles at tau * ln(100)
     time = np.linspace(0, 1e-6, 1001)
     write("settle.dat", {"time": time, "vdiff": 0.1 * np.exp(-time / 80e-9)})
@@ -53,6 +60,16 @@ def main():
     vdiff += 4e-3 * np.exp(-((time - 0.95e-6) / 10e-9) ** 2)
     write("edge.dat", {"time": time, "vdiff": vdiff, "enable": enable})
 
+    # recovery run with a settling tail: enable at 1 us, step at 3.5 us, settled output 1 mV;
+    # in each window the output peaks at -1.5 mV (2.5 mV from the settled output)
+    time = np.linspace(0, 20e-6, 4001)
+    enable = np.clip((time - 0.9975e-6) / 5e-9, 0, 1) * 3.3
+    step = np.clip((time - 3.4975e-6) / 5e-9, 0, 1)
+    vdiff = 1e-3 + 0.1 * np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9) * (time > 1e-6)
+    for at in (2.3e-6, 4.8e-6):
+        vdiff -= 2.5e-3 * np.exp(-((time - at) / 20e-9) ** 2)
+    write("recovery_tail/recovery.dat", {"time": time, "vdiff": vdiff, "enable": enable, "step": step})
+
     # flat band from a 40 kHz high-pass corner to a 25 MHz low-pass corner, gain 5
     frequency = np.logspace(3, 9, 121)
     s = 2j * math.pi * frequency
@@ -62,6 +79,16 @@ def main():
     # loop gain: integrator through 1 MHz with a second pole at 1.732 MHz
     loop = (2 * math.pi * 1e6 / s) / (1 + s / (2 * math.pi * 1.7320508e6))
     write_complex("loop.dat", frequency, loopgain=loop)
+
+    # every loop of the stability bench: the main loops have the smallest margin (second pole at
+    # 1 MHz), the local loops a pole at 3 MHz except the lob loop in acquire mode (1.5 MHz)
+    (HERE / "stability").mkdir(exist_ok=True)
+    for loop in ("dm", "cm", "ref", "lob", "vib", "stage1_cm"):
+        for mode in ("normal", "acquire"):
+            pole = 1e6 if loop in ("dm", "cm") else 3e6
+            if (loop, mode) == ("lob", "acquire"):
+                pole = 1.5e6
+            write_complex(f"stability/stability_{loop}_{mode}.dat", frequency, loopgain=integrator_loop(frequency, pole))
 
     # truncated and garbled copies of the tone table
     text = (HERE / "tone.dat").read_text().splitlines()
