@@ -3,9 +3,9 @@ EUCOS recovery after enable and after a load step, LO static
 
 * Power-up from zero with en low, because the DC operating point fails on some mismatch samples
 * and at sf. The outputs settle within about 4 us of the supply ramp, so en rises at 5 us.
-.param t_probe=4.7u t_en=5u t_step=7.5u tail=0
-.param t_settle={tail}
-.csparam probe_start={t_probe} probe_read={t_probe + 26n} probe_end={t_probe + 30n}
+.param t_en=5u t_step=7.6u tail=0
+.param t_settle={tail} probe_from={t_en + 1.55u} probe_to={t_en + 2.55u}
+.csparam probe_from={probe_from} probe_mid={probe_from + 0.5u} probe_to={probe_to} probe_end={probe_to + 10n}
 .csparam t_stop={t_step + 1.52u + t_settle}
 
 * supply and bias
@@ -26,9 +26,9 @@ Rlo lo_emf lo 50
 * RF port terminated
 Rrf rf 0 50
 
-* load-node current probe and step, their sizes set in the run
-Vprobe probe 0 pulse(0 1 {t_probe} 1n 1n 40n 1)
-Gprobe outn outp probe 0 10u
+* load-node current probe, two cycles of 2 MHz under a Hann window, and the step, sized in the run
+Bprobe outn outp I = 10u * u(time - {probe_from}) * u({probe_to} - time)
++ * cos(2 * pi * 2e6 * (time - {probe_from} - 0.5u)) * cos(pi * (time - {probe_from} - 0.5u) / 1u) ** 2
 Vstep step 0 pulse(0 1 {t_step} 1n 1n 1 2)
 Gstep outn outp step 0 0
 
@@ -46,15 +46,19 @@ set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(en) v(step)
 
-* The step is sized from a 10 uA probe pulse while the part is still disabled and only the load
-* resistors hold the outputs. That reads about 1.5 % below the open-loop impedance of the enabled
-* part, so the step errs large (a probe in normal mode reads 6 % low, as the loop answers within 10 ns).
+* The step is sized from the in-phase response to a 10 uA probe at 2 MHz in normal mode, where the
+* loop gain is 0.03 and in quadrature, so the reading is the open-loop impedance within 0.3 %. The
+* Hann-windowed cosine rejects the offset and its linear drift and leaves the integrator no net charge.
 stop when time > $&probe_end
 tran 0.5n $&t_stop 0 5n uic
 let vdiff = v(outp) - v(outn)
-meas tran probe_before find vdiff at=$&probe_start
-meas tran probe_after find vdiff at=$&probe_read
-let zdiff = (probe_after - probe_before) / 10u
+let hann = cos(pi * (time - probe_mid) / 1e-6)
+let wave = cos(2 * pi * 2e6 * (time - probe_mid)) * hann * hann
+let product = vdiff * wave
+let power = wave * wave
+meas tran probe_product integ product from=$&probe_from to=$&probe_to
+meas tran probe_power integ power from=$&probe_from to=$&probe_to
+let zdiff = probe_product / (10u * probe_power)
 let istep_amps = 0.1 / zdiff
 let step_ua = istep_amps * 1e6
 print step_ua
@@ -64,6 +68,7 @@ resume
 
 let vdiff = v(outp) - v(outn)
 let enable = v(en)
-wrdata recovery.dat vdiff enable step
+let vcm = (v(outp) + v(outn)) / 2
+wrdata recovery.dat vdiff enable step vcm
 .endc
 .end

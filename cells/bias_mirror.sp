@@ -1,6 +1,7 @@
 * bias_mirror: EUCOS bias currents and levels from iref
 
-.subckt bias_mirror vcc gnd iref en tail ilop ilon ib1 is2 icm lob vib vcmref ref_gate col_qe lob_sense col_tail vib_sense
+.subckt bias_mirror vcc gnd iref en tail ilop ilon ib1 is2 icm lob vib vcmref
++ ref_gate col_qe lob_sense col_tail vib_sense
 
 * Output sizes in 50 uA NMOS units, ib1 in 10 uA PMOS units
 .param n_is2=8 n_icm=2 n_ib1=1
@@ -12,6 +13,8 @@ XIE2P en_on en_b vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ; drives about 1 pF of s
 XIE2N en_on en_b gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2
 
 * Reference
+* The reference, lob and vib loops each close outside the block (iref to ref_gate, col_qe to
+* lob_sense, col_tail to vib_sense), so the stability bench can break them at a gate.
 XMRC iref iref nref_s gnd sg13_hv_nmos w=5u l=1u ng=1 ; cascode unit, 10 uA/sq, same density as every output cascode
 XMR nref_s ngate gnd gnd sg13_hv_nmos w=20u l=2u ng=2 ; bottom unit, 2.5 uA/sq; l=2u keeps the tail sink within 3 % from 0.35 to 1.3 V
 XMH help_d ref_gate ngate gnd sg13_hv_nmos w=200u l=1u ng=20 ; follower driving the 18 pF bottom-gate rail; its Vgs puts nref_s near 0.6 V

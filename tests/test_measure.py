@@ -26,6 +26,7 @@ from eucos_meas.benches import (
     stability,
     worst_abs,
 )
+from eucos_meas.cm_settling import cm_settling
 from eucos_meas.waveform import rising_edge
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -114,6 +115,25 @@ def test_recovery_without_a_tail_has_no_settled_figures(tmp_path):
     figures = recovery(tmp_path)
     assert figures["step_mv"] == pytest.approx(1.5, abs=0.02)
     assert "settled_mv" not in figures
+
+
+def test_common_mode_settling_after_enable():
+    figures, enable_at, step_at, final = cm_settling(load("cm_settle.dat"))
+    assert enable_at == pytest.approx(1e-6, abs=2e-9)
+    assert final == pytest.approx(2.2, abs=1e-6)
+    assert figures["cm_settle_1mv_us"] == pytest.approx(0.1 * math.log(100), abs=0.005)
+    assert figures["cm_settle_0.1mv_us"] == pytest.approx(0.1 * math.log(1000), abs=0.005)
+
+
+def test_common_mode_settling_needs_a_late_step(tmp_path):
+    lines = (CASES / "cm_settle.dat").read_text().splitlines()
+    with pytest.raises(MeasureError, match="load step"):
+        table = load("cm_settle.dat")
+        table["step"] = (table["time"] >= 5e-6).astype(float)
+        cm_settling(table)
+    (tmp_path / "nocm.dat").write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="no vector vcm"):
+        cm_settling(read_table(tmp_path / "nocm.dat"))
 
 
 def test_window_outside_the_waveform_fails():

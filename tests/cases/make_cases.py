@@ -70,6 +70,19 @@ def main():
         vdiff -= 2.5e-3 * np.exp(-((time - at) / 20e-9) ** 2)
     write("recovery_tail/recovery.dat", {"time": time, "vdiff": vdiff, "enable": enable, "step": step})
 
+    # output common mode after enable at 1 us: 100 mV above its final 2.2 V, tau 100 ns, then a
+    # load step at 15 us that must be left out
+    time = np.linspace(0, 16e-6, 3201)
+    after = np.clip(time - 1e-6, 0, None)
+    vcm = np.where(time < 1e-6, 3.09, 2.2 + 0.1 * np.exp(-after / 100e-9)) - 0.02 * (time > 15e-6)
+    write("cm_settle.dat", {
+        "time": time,
+        "vdiff": np.zeros_like(time),
+        "enable": 3.3 * np.clip((time - 0.9975e-6) / 5e-9, 0, 1),
+        "step": 1.0 * (time >= 15e-6),
+        "vcm": vcm,
+    })
+
     # flat band from a 40 kHz high-pass corner to a 25 MHz low-pass corner, gain 5
     frequency = np.logspace(3, 9, 121)
     s = 2j * math.pi * frequency
