@@ -22,9 +22,10 @@ The bench needs no operating point. It starts from zero with the supply ramping 
 
 The probe gives the open-loop differential impedance of the load nodes from the transient, and
 the step is then set to move it by 100 mV (`step_ua`), so each sample gets its own step. Note
-that the transient reads about 6 % below the `.ac` figure at the same operating point, and the
-reading spreads with mismatch (82.6 to 88.3 uA at tt). See the design note on sizing the
-recovery step in `doc/failures/`.
+that the transient reads about 6 % below the `.ac` figure at the same operating point, because
+npn13G2 self-heating follows the signal in the transient, and that the reading spreads with
+mismatch (82.6 to 88.3 uA at tt). The design failure note "Sizing the
+recovery step without an operating point" has the details.
 
 For this record the run goes on for 15 us after the step window (`--at tail=15u`). The mean
 output over its last 0.5 us is the settled output of the sample (`settled_mv`), and the two
@@ -86,3 +87,100 @@ Against the settled output the figures are larger for most samples. In the windo
 still lies between the null that acquire found and the normal-mode null, which the loop
 reaches with its time constant of about 3 us, and the two nulls differ by the offset of the
 acquire tails and loads.
+
+## slow_cold
+
+| Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 75.3609 | 0.9025 | 0.9868 | -2.0127 | 1.2927 | 1.1885 |
+| 2 | 75.2238 | 0.3722 | 0.3355 | -0.2273 | 0.1448 | 0.1081 |
+| 3 | 76.1963 | 0.5302 | 0.5939 | 0.7665 | 0.2743 | 0.2002 |
+| 4 | 75.0790 | 0.3531 | 0.3473 | -0.6351 | 0.3266 | 0.3333 |
+| 5 | 77.0580 | 0.3333 | 0.4007 | 0.4321 | 0.7655 | 0.8329 |
+| 6 | 76.0160 | 0.1903 | 0.0680 | 0.3154 | 0.5057 | 0.3834 |
+| 7 | 76.9302 | 0.7026 | 0.7289 | -1.3982 | 0.8095 | 0.7746 |
+| 8 | 77.4327 | 0.2477 | 0.1264 | -0.8595 | 0.7074 | 0.8457 |
+| 9 | 75.3566 | 0.5105 | 0.6094 | 0.5043 | 0.0061 | 0.1050 |
+| 10 | 81.5030 | 0.0282 | 0.0253 | 0.2548 | 0.2550 | 0.2801 |
+| 11 | 76.6728 | 0.3316 | 0.2885 | -0.7416 | 0.4817 | 0.5248 |
+| 12 | 76.6976 | 1.3228 | 1.2542 | 3.2309 | 2.2018 | 2.2852 |
+| 13 | 76.3522 | 0.1668 | 0.0989 | -0.8960 | 0.8471 | 0.9213 |
+| 14 | 77.7197 | 0.0920 | 0.1536 | 0.5528 | 0.5258 | 0.4601 |
+| 15 | 76.0537 | 0.3180 | 0.3421 | 1.8349 | 1.7478 | 1.7259 |
+| 16 | 75.7362 | 0.1266 | 0.0165 | -0.1100 | 0.0166 | 0.1265 |
+| 17 | 75.3275 | 0.3268 | 0.4131 | 0.1376 | 0.1892 | 0.2755 |
+| 18 | 75.1537 | 0.5571 | 0.6116 | 0.6052 | 0.0510 | 0.0064 |
+| 19 | 76.3531 | 0.1903 | 0.2428 | 0.8012 | 0.7017 | 0.6445 |
+| 20 | 75.5071 | 0.0606 | 0.0965 | 0.2415 | 0.2035 | 0.1674 |
+| 21 | 75.7453 | 0.6154 | 0.6348 | -1.4817 | 1.0101 | 0.9802 |
+| 22 | 75.3902 | 0.0289 | 0.0741 | 0.2761 | 0.2861 | 0.2345 |
+| 23 | 76.5053 | 0.5135 | 0.4735 | 0.6676 | 1.1810 | 1.1411 |
+| 24 | 75.2723 | 0.2111 | 0.1617 | -0.2272 | 0.4383 | 0.3889 |
+| 25 | 75.8321 | 0.4427 | 0.4147 | -0.8927 | 0.5287 | 0.5542 |
+| 26 | 76.8272 | 0.7152 | 0.8741 | 0.2288 | 0.4864 | 0.6452 |
+| 27 | 75.1737 | 0.3745 | 0.3414 | -0.0131 | 0.3614 | 0.3283 |
+| 28 | 75.3521 | 0.5238 | 0.6381 | 1.2979 | 1.8217 | 1.9361 |
+| 29 | 77.4853 | 0.0657 | 0.1832 | 0.8598 | 0.9113 | 1.0430 |
+| 30 | 75.6650 | 0.0653 | 0.1075 | -0.5288 | 0.5415 | 0.4883 |
+
+All 30 samples ran and every sample meets 3 mV. The worst is again sample 12, with 1.32 mV after
+enable and 1.25 mV after the step (2.20 and 2.29 mV against its settled output). The nominal die
+gives 0.0042 mV and 0.045 mV with a step of 75.7 uA.
+
+## fast_hot
+
+| Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 97.5971 | 0.6179 | 4.2312 | -0.9371 | 1.5551 | 5.1683 |
+| 2 | 96.7407 | 0.5875 | 1.0730 | -0.3384 | 0.2491 | 1.4114 |
+| 3 | 102.3630 | 3.6837 | 0.7290 | 1.0938 | 4.7775 | 0.4182 |
+| 4 | 95.6105 | 0.4677 | 1.8443 | -0.5004 | 0.9681 | 2.3447 |
+| 5 | 96.9656 | 0.7233 | 2.0496 | 0.5852 | 0.1381 | 1.4644 |
+| 6 | 95.0626 | 0.0513 | 0.4709 | 0.2628 | 0.2220 | 0.2081 |
+| 7 | 95.9341 | 0.6070 | 0.2739 | -1.4564 | 1.0091 | 1.3385 |
+| 8 | 97.5775 | 0.5914 | 0.7744 | -0.6913 | 0.1427 | 1.4656 |
+| 9 | 94.1558 | 1.1155 | 1.3936 | 0.8878 | 0.2276 | 0.5057 |
+| 10 | 101.0557 | 0.6950 | 0.2147 | 0.2705 | 0.9656 | 0.0592 |
+| 11 | 94.8710 | 0.5609 | 0.3346 | -0.6573 | 0.1247 | 0.3785 |
+| 12 | 98.8243 | 1.4503 | 3.2857 | 3.4224 | 2.2357 | 0.1471 |
+| 13 | 96.9373 | 0.8601 | 2.7668 | -0.2836 | 1.1438 | 3.0505 |
+| 14 | 96.1534 | 0.0691 | 0.3992 | 0.7991 | 0.8682 | 0.4632 |
+| 15 | 94.6334 | 0.4062 | 0.1826 | 1.6029 | 2.0090 | 1.6390 |
+| 16 | 96.1599 | 0.7716 | 0.5904 | -0.0265 | 0.7451 | 0.6169 |
+| 17 | 93.8433 | 0.2772 | 0.5046 | 0.4025 | 0.1353 | 0.1021 |
+| 18 | 94.6387 | 0.5597 | 1.0077 | 0.9771 | 0.4723 | 0.0306 |
+| 19 | 94.6303 | 0.5240 | 0.6403 | 0.7141 | 0.2033 | 0.0774 |
+| 20 | 95.9110 | 0.9163 | 0.1282 | 0.3517 | 1.2680 | 0.2517 |
+| 21 | 97.0338 | 0.5225 | 2.7981 | -0.7892 | 1.3118 | 3.5874 |
+| 22 | 95.9316 | 1.4808 | 0.0654 | 0.2137 | 1.6945 | 0.2791 |
+| 23 | 103.0068 | 4.9186 | 0.2271 | 0.1505 | 5.0691 | 0.3775 |
+| 24 | 99.8701 | 3.6321 | 11.9749 | 8.2883 | 5.0725 | 3.6866 |
+| 25 | 97.0398 | 0.6647 | 2.8237 | -0.3220 | 0.9867 | 3.1457 |
+| 26 | 95.4114 | 1.4120 | 1.8616 | 0.8159 | 0.5961 | 1.0457 |
+| 27 | 95.5956 | 0.9692 | 0.1910 | -0.2579 | 0.7113 | 0.0812 |
+| 28 | 98.6346 | 0.6998 | 5.4113 | 2.1007 | 1.4107 | 3.3106 |
+| 29 | 104.1263 | 5.0810 | 0.2023 | 0.7901 | 5.8711 | 0.9924 |
+| 30 | 95.5410 | 0.3675 | 0.4076 | -0.4147 | 0.0699 | 0.8223 |
+
+All 30 samples ran, but 7 of them miss 3 mV in at least one window: samples 3, 23, 24 and 29
+after enable (up to 5.08 mV, sample 29), and samples 1, 12, 24 and 28 after the step (up to
+11.97 mV, sample 24). The nominal die meets both (0.0035 mV and 0.61 mV with a step of
+95.5 uA), so the rows, which are judged on the nominal die, still pass.
+
+Every miss has the same shape. At the end of the acquire pulse the output lies within 3 mV, and
+at the falling edge of `acq` it jumps by 4 to 11 mV, after which the normal-mode loop pulls it
+back far too slowly for the window. Sample 24 after the step, for example, reads 2.96 mV just
+before `acq` falls, 13.91 mV 20 ns later, 11.98 mV at 1.0 us and 8.25 mV at the end of the run,
+still drifting (`settled_drift_mv` of -0.31 mV). The cause lies in the offset loop's change from
+acquire to normal mode and is not found yet. These samples are kept here as misses.
+
+## Other corners
+
+The nominal die also runs at sf and fs (3.3 V, 27 C), where the old bench's operating point
+failed at sf. These were scratch runs with the two corners added to a copy of the configuration,
+without mismatch and without the tail.
+
+| Corner | Step (uA) | enable_mv | step_mv |
+|---|---|---|---|
+| sf | 83.06 | 0.0039 | 0.122 |
+| fs | 83.36 | 0.0037 | 0.172 |
