@@ -171,8 +171,17 @@ Every miss has the same shape. At the end of the acquire pulse the output lies w
 at the falling edge of `acq` it jumps by 4 to 11 mV, after which the normal-mode loop pulls it
 back far too slowly for the window. Sample 24 after the step, for example, reads 2.96 mV just
 before `acq` falls, 13.91 mV 20 ns later, 11.98 mV at 1.0 us and 8.25 mV at the end of the run,
-still drifting (`settled_drift_mv` of -0.31 mV). The cause lies in the offset loop's change from
-acquire to normal mode and is not found yet. These samples are kept here as misses.
+still drifting (`settled_drift_mv` of -0.31 mV). These samples are kept here as misses.
+
+A scratch copy of the bench that also saved the stage-1 and shunt-gate nodes, run over the same
+samples at fast_hot, shows where the jump appears. Across the falling edge of `acq` the
+differential shunt-gate voltage and the differential stage-1 collector voltage move by less
+than 1 mV, while the output and the differential stage-1 emitter voltage jump together (sample
+24 after the step: output 2.9 to 13.9 mV, emitters 0.4 to 9.7 mV, shunt gates 729.5 to
+730.5 mV). So the jump is not driven through the integrator's output but arrives at the load
+nodes directly when the acquire tails leave the stage-1 emitters. In sample 24 the shunt gates
+also sit 0.73 V apart to hold its step, and from there the normal-mode loop corrects much more
+slowly than its 3 us time constant. The cause is not found yet.
 
 ## Other corners
 
