@@ -3,6 +3,7 @@ EUCOS recovery after enable and after a load step, LO static
 
 * Power-up from zero with en low, because the DC operating point fails on some mismatch samples
 * and at sf. The outputs settle within about 4 us of the supply ramp, so en rises at 5 us.
+* tail runs on after the step window, so that the settled output can be read
 .param t_en=5u t_step=7.6u tail=0
 .param t_settle={tail} probe_from={t_en + 1.55u} probe_to={t_en + 2.55u}
 .csparam probe_from={probe_from} probe_mid={probe_from + 0.5u} probe_to={probe_to} probe_end={probe_to + 10n}
