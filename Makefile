@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff headroom crossings clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff headroom crossings recovery-mismatch clean
 
 all: typical
 
@@ -35,6 +35,12 @@ headroom: setup
 
 crossings: setup
 	$(PYTHON) tools/records.py crossings
+
+# recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
+CORNER ?= tt
+recovery-mismatch: setup
+	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 30 --at tail=15u --out build/recovery-mismatch/$(CORNER)
+	$(PYTHON) -m eucos_meas.mismatch build/recovery-mismatch/$(CORNER)/spec/recovery
 
 sizing:
 	$(PYTHON) sizing/size.py
