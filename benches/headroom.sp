@@ -29,7 +29,7 @@ Xdut vcc 0 rf lo lob outp outn iref en acq eucos
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(lob) v(outn) v(outp) v(vcc) v(xdut.xopen.e1) v(xdut.xopen.e2) v(xdut.xopen.lo_n) v(xdut.xopen.lo_p) v(xdut.rfb) v(outn) v(outp) v(xdut.xopen.vib) v(xdut.xopen.xbias.col_qe) v(xdut.xopen.xbias.col_tail) v(xdut.xopen.xbias.col_x) v(xdut.xopen.xbias.vb_b) v(xdut.xopen.xbias.vb_c) v(xdut.xopen.xcore.xloop.c1n) v(xdut.xopen.xcore.xloop.c1p) v(xdut.xopen.xcore.xloop.e1n) v(xdut.xopen.xcore.xloop.e1p) v(xdut.xopen.xcore.shn) v(xdut.xopen.xcore.shp) v(xdut.xopen.xcore.xmixer.b2) v(xdut.xopen.xcore.xmixer.qe1) v(xdut.xopen.xcore.xmixer.qe2) v(xdut.xopen.xlo.lo_mid)
+save v(lob) v(outn) v(outp) v(vcc) v(xdut.xopen.e1) v(xdut.xopen.e2) v(xdut.xopen.lo_n) v(xdut.xopen.lo_p) v(xdut.rfb) v(outn) v(outp) v(xdut.xopen.vib) v(xdut.col_qe) v(xdut.col_tail) v(xdut.xopen.xbias.col_x) v(xdut.xopen.xbias.vb_b) v(xdut.xopen.xbias.vb_c) v(xdut.xopen.c1n) v(xdut.xopen.c1p) v(xdut.xopen.e1n) v(xdut.xopen.e1p) v(xdut.xopen.xcore.shn) v(xdut.xopen.xcore.shp) v(xdut.xopen.xcore.xmixer.b2) v(xdut.xopen.qe1) v(xdut.xopen.qe2) v(xdut.xopen.xlo.lo_mid)
 save @n.xdut.xopen.xbias.xmt.nsg13_hv_nmos[vds] @n.xdut.xopen.xbias.xmt.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xbias.xmlp.nsg13_hv_nmos[vds] @n.xdut.xopen.xbias.xmlp.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xbias.xmlpc.nsg13_hv_nmos[vds] @n.xdut.xopen.xbias.xmlpc.nsg13_hv_nmos[vdss]
@@ -118,32 +118,32 @@ foreach state a b
   tran 20n 4u 0 20n uic
 
   * npn13G2 groups
-  let vce_input_1 = v(xdut.xopen.xcore.xmixer.qe1) - v(xdut.xopen.e1)
-  let vbc_input_1 = v(xdut.rfb) - v(xdut.xopen.xcore.xmixer.qe1)
-  let vce_input_2 = v(xdut.xopen.xcore.xmixer.qe2) - v(xdut.xopen.e2)
-  let vbc_input_2 = v(xdut.xopen.xcore.xmixer.b2) - v(xdut.xopen.xcore.xmixer.qe2)
-  let vce_quad_3 = v(outp) - v(xdut.xopen.xcore.xmixer.qe1)
+  let vce_input_1 = v(xdut.xopen.qe1) - v(xdut.xopen.e1)
+  let vbc_input_1 = v(xdut.rfb) - v(xdut.xopen.qe1)
+  let vce_input_2 = v(xdut.xopen.qe2) - v(xdut.xopen.e2)
+  let vbc_input_2 = v(xdut.xopen.xcore.xmixer.b2) - v(xdut.xopen.qe2)
+  let vce_quad_3 = v(outp) - v(xdut.xopen.qe1)
   let vbc_quad_3 = v(xdut.xopen.lo_p) - v(outp)
-  let vce_quad_4 = v(outn) - v(xdut.xopen.xcore.xmixer.qe1)
+  let vce_quad_4 = v(outn) - v(xdut.xopen.qe1)
   let vbc_quad_4 = v(xdut.xopen.lo_n) - v(outn)
-  let vce_quad_5 = v(outp) - v(xdut.xopen.xcore.xmixer.qe2)
+  let vce_quad_5 = v(outp) - v(xdut.xopen.qe2)
   let vbc_quad_5 = v(xdut.xopen.lo_n) - v(outp)
-  let vce_quad_6 = v(outn) - v(xdut.xopen.xcore.xmixer.qe2)
+  let vce_quad_6 = v(outn) - v(xdut.xopen.qe2)
   let vbc_quad_6 = v(xdut.xopen.lo_p) - v(outn)
   let vce_follower_p = v(vcc) - v(xdut.xopen.lo_p)
   let vbc_follower_p = v(xdut.xopen.xlo.lo_mid) - v(vcc)
   let vce_follower_n = v(vcc) - v(xdut.xopen.lo_n)
   let vbc_follower_n = v(lob) - v(vcc)
-  let vce_stage1_p = v(xdut.xopen.xcore.xloop.c1p) - v(xdut.xopen.xcore.xloop.e1p)
-  let vbc_stage1_p = v(outp) - v(xdut.xopen.xcore.xloop.c1p)
-  let vce_stage1_n = v(xdut.xopen.xcore.xloop.c1n) - v(xdut.xopen.xcore.xloop.e1n)
-  let vbc_stage1_n = v(outn) - v(xdut.xopen.xcore.xloop.c1n)
+  let vce_stage1_p = v(xdut.xopen.c1p) - v(xdut.xopen.e1p)
+  let vbc_stage1_p = v(outp) - v(xdut.xopen.c1p)
+  let vce_stage1_n = v(xdut.xopen.c1n) - v(xdut.xopen.e1n)
+  let vbc_stage1_n = v(outn) - v(xdut.xopen.c1n)
   let vce_replica_follower = v(vcc) - v(xdut.xopen.xbias.col_x)
   let vbc_replica_follower = v(lob) - v(vcc)
-  let vce_replica_quad = v(xdut.xopen.xbias.col_x) - v(xdut.xopen.xbias.col_qe)
+  let vce_replica_quad = v(xdut.xopen.xbias.col_x) - v(xdut.col_qe)
   let vbc_replica_quad = v(xdut.xopen.xbias.col_x) - v(xdut.xopen.xbias.col_x)
-  let vce_replica_input = v(xdut.xopen.xbias.col_qe) - v(xdut.xopen.xbias.col_tail)
-  let vbc_replica_input = v(xdut.xopen.vib) - v(xdut.xopen.xbias.col_qe)
+  let vce_replica_input = v(xdut.col_qe) - v(xdut.col_tail)
+  let vbc_replica_input = v(xdut.xopen.vib) - v(xdut.col_qe)
   let vce_vib_follower = v(xdut.xopen.xbias.vb_c) - v(xdut.xopen.vib)
   let vbc_vib_follower = v(xdut.xopen.xbias.vb_b) - v(xdut.xopen.xbias.vb_c)
 
