@@ -181,7 +181,24 @@ than 1 mV, while the output and the differential stage-1 emitter voltage jump to
 730.5 mV). So the jump is not driven through the integrator's output but arrives at the load
 nodes directly when the acquire tails leave the stage-1 emitters. In sample 24 the shunt gates
 also sit 0.73 V apart to hold its step, and from there the normal-mode loop corrects much more
-slowly than its 3 us time constant. The cause is not found yet.
+slowly than its 3 us time constant.
+
+A second scratch copy of sample 24 at fast_hot put 0 V sources in the two sense lines and saved the
+stage-1 common modes. The stage-1 base currents are not the cause: they change by under 0.01 uA
+differentially across the edge. What jumps is the stage-1 collector common mode, which falls by
+35 mV when the acquire tails and loads are steered away (2.386 V before the edge, 2.351 V after,
+and only 2.363 V another 1.2 us later, because the stage-1 common-mode loop crosses over near
+30 kHz). The Miller capacitors carry that step to both shunt gates as a common-mode step. With the
+shunt gates 0.73 V apart one shunt PMOS is nearly off, so a common-mode move of the gates changes
+the current of one side only and appears as a differential output step. The common-mode loop
+then restores the output common mode through the same unequal pair, which leaves the
+differential error for the slow normal-mode loop. The nominal die and the samples with a small
+raw offset keep both shunts conducting, which is why they recover.
+
+So the misses need both a large raw offset and the 100 mV step, and two changes would each cut
+them: a collector common mode that does not move when acquire ends (acquire loads that track the
+acquire tails over corners, or a faster stage-1 common-mode loop), or more linear range in the
+shunt pair. Neither is made yet, and these samples stay listed as open.
 
 ## Other corners
 
