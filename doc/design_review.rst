@@ -39,7 +39,8 @@ bench row or recorded run that covers the finding.
        slow_cold the tail sink left saturation and the loop opened, and the LO follower saw 1.54 V.
      - blocking
      - only vcmref tracks RL; the other levels follow the quad emitters through replicas
-     - npn_vce row at every corner; the headroom table over corners and crossings is still open
+     - npn_vce row at every corner; the headroom table over the corners and crossings
+       (make headroom, doc/headroom.md)
    * - R5
      - One input instance a side gives 160 mV of raw output offset, beyond the loop's range in
        about 6 of 30 mismatch samples.
@@ -58,7 +59,8 @@ bench row or recorded run that covers the finding.
        remove by 1.0 us.
      - serious
      - acquire reuses the 32-instance stage-1 array
-     - recorded recovery run over 30 mismatch samples, still open
+     - recorded recovery run over 30 mismatch samples (make recovery-mismatch,
+       doc/recovery-mismatch.md), which still misses on 7 of 30 samples at fast_hot
    * - R8
      - The residual-offset sigma was a 27 C figure; at 85 C some sample of 30 could pass 4 mV.
      - minor
@@ -75,3 +77,99 @@ bench row or recorded run that covers the finding.
      - minor
      - the bench runs 1.5 us after enable and fits 1.0 to 1.5 us
      - function_tt and function rows
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met every row on the schematic at the three corners. A second review
+read its cells, benches and waveforms, ran the benches at further points of the specification's
+ranges and on a second draw of mismatch samples, and reviewed the plan for the drawn core. Its
+findings and what was done about each are below. No limit was eased. The residual-offset row now
+runs its 30 samples at all three corners, and a row on the margin of every local loop was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The residual offset had 0.7 mV of margin (3.28 mV worst at tt, 3.74 mV on a second draw,
+       signed sigma 1.3 to 1.4 mV), set mostly by current mismatch in stage 1 referred through
+       G_m1.
+     - serious
+     - FIX_R11
+     - residual_offset row, 30 samples at each corner; the shares and a second draw in
+       doc/offset-shares.md
+   * - R12
+     - The normal-mode corner spread from 43 to 68 kHz over the ranges, 0.80 dB of droop with fast
+       devices, low resistors, cold and 3.0 V.
+     - serious
+     - FIX_R12
+     - passband row; the project row passband_fast_cold at that case; doc/corner-spread.md
+   * - R13
+     - The recovery bench started from the disabled operating point, which failed on 6 of 10
+       mismatch samples and at sf.
+     - serious
+     - the bench starts from zero at power-up with uic and settles disabled before enable
+     - recovery rows; make recovery-mismatch (doc/recovery-mismatch.md)
+   * - R14
+     - Acquire ends with part of an in-band tone held as offset (13 to 17 mV for the -40 dBm tone
+       at 8 MHz), decaying with the normal-mode time constant.
+     - moderate
+     - characterised on the model for the datasheet, which is not built yet
+     - open, listed in signoff/pending under the model
+   * - R15
+     - The local loops (reference, lob, vib, stage-1 common mode) were shown stable only in block
+       benches.
+     - moderate
+     - each loop breaks at a pair of ports of its block, joined at the top level, and the
+       stability bench breaks each in turn in both modes
+     - local_loop_margin row (stability.local_deg)
+   * - R16
+     - The bandwidth row measures the base bias network: base 2 follows base 1 through vib
+       between 10 and 100 MHz, so the response has a notch near 50 MHz.
+     - minor
+     - no change; vib was not reworked
+     - bandwidth row; to be explained in the datasheet
+   * - R17
+     - The common-mode loop gain has a pole-zero doublet near 10 kHz.
+     - minor
+     - found in the stage-1 common-mode loop, which below its 30 kHz crossover holds the
+       collectors so the Miller capacitors load the shunt gates in common mode; the settling
+       after enable is shown instead of a rework
+     - doc/cm-settling.md
+   * - R18
+     - Probes into the extracted core would name vectors that the extracted netlist lacks.
+     - blocking
+     - the quad emitters, the stage-1 collectors and emitters and the loop-break points are
+       ports of eucos_core, probed at the level above
+     - conversion bench on the extracted core
+   * - R19
+     - A fault planted in a drawn block's schematic no longer reaches the extracted netlist.
+     - blocking
+     - FIX_R19
+     - faults check of both configurations
+   * - R20
+     - CI's 30 minutes were spent by the models configuration alone.
+     - serious
+     - the two configurations run side by side with the cores split, and the function bench
+       runs at a 20 ps step (18.44 dB at tt against 18.43 dB at 16 ps)
+     - CI time, printed by .ci/run
+   * - R21
+     - The wrong-load fault could not fail its row while the eight units were separate
+       constants.
+     - serious
+     - one load-length constant in the cell and in the layout script; the fault waits for the
+       model
+     - open, listed in signoff/pending
+   * - R22
+     - The recovery step was sized in an .ac from the enabled operating point, which fails on
+       the same samples.
+     - serious
+     - the step is sized in the transient from a 2 MHz probe of the open-loop impedance, which
+       also removes a 6 % error of the .ac figure, which leaves out npn13G2 self-heating
+     - recovery rows; make recovery-mismatch
