@@ -32,7 +32,7 @@ set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn)
 
-* the normal-mode loop settles with a time constant near 3 us after acquire ends at 0.6 us
+* the normal-mode loop settles with a time constant near 3.8 us (4.1 us at the slow end) after acquire ends at 0.6 us
 tran 20n 25u 0 20n uic
 let vdiff = v(outp) - v(outn)
 wrdata offset_a.dat vdiff

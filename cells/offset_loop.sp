@@ -93,9 +93,9 @@ XMREF ib1 ib1 sref gnd sg13_hv_nmos w=10u l=2u ; 10 uA from ib1
 XRREF sref gnd gnd rppd w=2u l=193u ; 25 kohm, 0.25 V
 
 * normal tails
-XMTP e1p ib1 stp gnd sg13_hv_nmos w=2u l=2u ; 1/5 of the reference, 2 uA
+XMTP e1p ib1 stp gnd sg13_hv_nmos w=10u l=10u ; 1/5 of the reference, 2 uA; 100 um2 for 1 mV of Vt spread
 XRTP stp gnd gnd rppd w=1u l=484u ; 125 kohm, 484 um2 for 0.25% matching
-XMTN e1n ib1 stn gnd sg13_hv_nmos w=2u l=2u
+XMTN e1n ib1 stn gnd sg13_hv_nmos w=10u l=10u
 XRTN stn gnd gnd rppd w=1u l=484u
 
 * acquire tails
@@ -147,9 +147,9 @@ XRL2N vcc s2n gnd rppd w=4u l=7.7u
 
 * Miller capacitors
 XRZP shp zp gnd rppd w=4u l=5.1u ; 333 ohm, about 1/g_m2
-XCMP zp c1p cap_cmim w=114.6u l=114.6u ; 20 pF
+XCMP zp c1p cap_cmim w=129.1u l=129.1u ; 25 pF, normal corner near 42 kHz
 XRZN shn zn gnd rppd w=4u l=5.1u
-XCMN zn c1n cap_cmim w=114.6u l=114.6u
+XCMN zn c1n cap_cmim w=129.1u l=129.1u
 
 * Miller reset while en is low
 XSWMP zp en_b c1p gnd sg13_hv_nmos w=2u l=0.45u
