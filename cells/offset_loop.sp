@@ -93,9 +93,14 @@ XMREF ib1 ib1 sref gnd sg13_hv_nmos w=10u l=2u ; 10 uA from ib1
 XRREF sref gnd gnd rppd w=2u l=193u ; 25 kohm, 0.25 V
 
 * normal tails
-XMTP e1p ib1 stp gnd sg13_hv_nmos w=10u l=10u ; 1/5 of the reference, 2 uA; 100 um2 for 1 mV of Vt spread
+* Each sink is 10u/10u drawn as two 10u/5u in series, 1/5 of the reference at 2 uA, for about
+* 1 mV of threshold spread between the two sides. A single 10u/10u device left the disabled
+* operating point of the recovery bench without convergence at slow_cold.
+XMTP1 e1p ib1 tail_mid_p gnd sg13_hv_nmos w=10u l=5u
+XMTP2 tail_mid_p ib1 stp gnd sg13_hv_nmos w=10u l=5u
 XRTP stp gnd gnd rppd w=1u l=484u ; 125 kohm, 484 um2 for 0.25% matching
-XMTN e1n ib1 stn gnd sg13_hv_nmos w=10u l=10u
+XMTN1 e1n ib1 tail_mid_n gnd sg13_hv_nmos w=10u l=5u
+XMTN2 tail_mid_n ib1 stn gnd sg13_hv_nmos w=10u l=5u
 XRTN stn gnd gnd rppd w=1u l=484u
 
 * acquire tails

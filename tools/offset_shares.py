@@ -15,14 +15,13 @@ KIT_DEVICES = ("npn13G2", "rppd", "rhigh", "sg13_hv_nmos", "sg13_hv_pmos", "cap_
 
 # group: (cell, instance-name pattern), all patterns of a group together
 GROUPS = {
-    "none": [],
     "input_pair": [("gilbert", r"XQ[12][A-H]")],
     "quad": [("gilbert", r"XQ[3-6]")],
     "loads": [("gilbert", r"XRL[PN]\d")],
     "shunt": [("gilbert", r"XMS[PN]|XRS[PN]")],
     "base_feed": [("gilbert", r"XRB\d|XCB2[AB]|XCVIB")],
     "stage1_npn": [("offset_loop", r"XQ[PN]\d+")],
-    "stage1_tails": [("offset_loop", r"XMT[PN]|XRT[PN]")],
+    "stage1_tails": [("offset_loop", r"XMT[PN]\d?|XRT[PN]")],
     "stage1_loads": [("offset_loop", r"XML[PN]|XRL[PN]")],
     "emitter_resistor": [("offset_loop", r"XRE")],
     "collector_cm": [("offset_loop", r"XRC[PN]|XCF[PN]")],
