@@ -51,7 +51,8 @@ the three cases with ss devices, bcs resistors, -40 C and 3.0 V found no operati
 `--corner x_ff_rbcs_cbcs_hbcs,x_ff_rbcs_cbcs_hwcs --at temp=-40 --at vdd=3.0`; on the first
 circuit only the bcs one was run.
 
-The locked corners give, with `signoff sim signoff/eucos.toml passband stability --corner tt,slow_cold,fast_hot`:
+The locked corners give, with
+`signoff sim signoff/eucos.toml passband stability --corner tt,slow_cold,fast_hot`:
 
 | Corner | Normal corner (kHz) | Droop (dB) | Acquire corner (MHz) | DM margin normal (deg) | DM margin acquire (deg) |
 |---|---|---|---|---|---|
@@ -59,9 +60,10 @@ The locked corners give, with `signoff sim signoff/eucos.toml passband stability
 | slow_cold | 39.0 | 0.27 | 9.51 | 90.0 | 85.1 |
 | fast_hot | 40.5 | 0.29 | 4.73 | 89.9 | 81.4 |
 
-The first circuit gave 53.5, 49.4 and 53.5 kHz with 8.54, 12.4 and 6.02 MHz in the same order.
-The larger C_M lowers the acquire corner by the same 20%, and the lowest acquire corner of the
-sweep is 3.77 MHz (ss, bcs resistors, wcs capacitors, 85 C, 3.6 V; 4.83 MHz before), against the specification's 2.4 MHz.
+The first circuit gave 53.5, 49.4 and 51.0 kHz with 8.54, 12.4 and 6.02 MHz in the same order.
+The larger C_M lowers the acquire corner by about a fifth, like the normal corner, and the lowest
+acquire corner of the sweep is 3.77 MHz, at ss with bcs resistors and wcs capacitors, 85 C and
+3.6 V (4.83 MHz before), against the specification's 2.4 MHz.
 
 ## Project row
 
