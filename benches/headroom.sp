@@ -55,8 +55,8 @@ save @n.xdut.xopen.xbias.xlt.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xlt.nsg13_hv
 save @n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vdss]
 save @n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vdss]
 save @n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vdss]
-save @n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vdss]
-save @n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vdss]
+save @n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vdss]
+save @n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vds] @n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vdss]
@@ -94,8 +94,8 @@ save @n.xdut.xopen.xbias.xlt.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xlt.nsg13_hv
 save @n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vdss]
 save @n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vdss]
 save @n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vds] @n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vdss]
-save @n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vdss]
-save @n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vdss]
+save @n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vdss]
+save @n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vds] @n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vdss]
 save @n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vds] @n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vdss]
@@ -173,8 +173,8 @@ foreach state a b
   let sat_lob_amp_load = abs(@n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xbias.xlp2.nsg13_hv_pmos[vdss])
   let sat_vib_amp_tail = abs(@n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xbias.xvt.nsg13_hv_pmos[vdss])
   let sat_vib_amp_load = abs(@n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xbias.xvp2.nsg13_hv_pmos[vdss])
-  let sat_stage1_tail_p = abs(@n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmtp.nsg13_hv_nmos[vdss])
-  let sat_stage1_tail_n = abs(@n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmtn.nsg13_hv_nmos[vdss])
+  let sat_stage1_tail_p = abs(@n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmtp1.nsg13_hv_nmos[vdss])
+  let sat_stage1_tail_n = abs(@n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmtn1.nsg13_hv_nmos[vdss])
   let sat_acquire_tail_p = abs(@n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmatp.nsg13_hv_nmos[vdss])
   let sat_acquire_tail_n = abs(@n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmatn.nsg13_hv_nmos[vdss])
   let sat_stage1_load_p = abs(@n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xopen.xcore.xloop.xmlp.nsg13_hv_pmos[vdss])
