@@ -2,6 +2,7 @@
 shortest benches, written to doc/headroom.md and doc/crossings.md."""
 
 import datetime
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import tomllib
@@ -100,18 +101,27 @@ def headroom(names):
 
 
 def crossings(names):
-    figures, failures = {}, []
-    for bench in CROSSING_BENCHES:
+    def bench_over_corners(bench):
+        found, failed = {}, []
         for name in names:
             folder, error = simulate(bench, name)
             if error is None:
                 try:
                     for figure, value in run(bench, folder).items():
-                        figures.setdefault(f"{bench}.{figure}", {})[name] = value
+                        found.setdefault(f"{bench}.{figure}", {})[name] = value
                     continue
                 except MeasureError as problem:
                     error = str(problem)
-            failures.append((bench, name, error))
+            failed.append((bench, name, error))
+        return found, failed
+
+    # Each bench has its own run folder, so the benches go side by side and the corners of one
+    # bench one after the other.
+    figures, failures = {}, []
+    with ThreadPoolExecutor(max_workers=len(CROSSING_BENCHES)) as pool:
+        for found, failed in pool.map(bench_over_corners, CROSSING_BENCHES):
+            figures.update(found)
+            failures += failed
 
     described = corners()
     lines = [
