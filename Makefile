@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean layout
 
 all: typical
 
@@ -28,6 +28,11 @@ plots: setup
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+
+# drawn core from the script, the Gilbert half for now
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/gilbert.gds -r layout/core.py
 
 sizing:
 	$(PYTHON) sizing/size.py

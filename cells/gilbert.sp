@@ -1,6 +1,6 @@
 * gilbert: npn13G2 Gilbert cell with rppd loads and PMOS shunt pair
 
-.subckt gilbert vcc gnd vib rfb e1 e2 lo_p lo_n outp outn shp shn
+.subckt gilbert vcc gnd vib rfb e1 e2 lo_p lo_n outp outn shp shn qe1 qe2
 
 * base bias
 * The 100 ohm feeds double as the RF termination at rfb, which the outside

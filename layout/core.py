@@ -1,0 +1,516 @@
+# Drawn core of EUCOS: places the kit's devices and draws every wire, in the core's own um.
+# Run as: klayout -zz -rd output=build/gds/gilbert.gds -r layout/core.py
+
+import os
+
+import pya
+
+PR_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+# one length for every load unit, as in the cell, so a change moves all eight
+LOAD_LENGTH = 41.7
+LOAD_WIDTH = 4.0
+SHUNT_LENGTH = 18.0
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "thickox": (44, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0),
+    "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
+
+NPN_PITCH = 5.8
+LOAD_PITCH = 5.2
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index[layer]).insert(box)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fills the box with as many cuts as fit, centred."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        nx = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+        ny = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        if nx > 3 and ny > 3:
+            space = 0.29
+            nx = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+            ny = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        pitch = size + space
+        x0 = (x1 + x2) / 2 - ((nx - 1) * pitch) / 2
+        y0 = (y1 + y2) / 2 - ((ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx = snap(x0 + i * pitch)
+                cy = snap(y0 + j * pitch)
+                self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def via(self, lower, x, y):
+        self.box(CUTS[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def stack(self, lower, upper, x1, y1, x2, y2, pads=True):
+        """Via arrays from metal lower to metal upper over one box, with the metals between."""
+        first = METALS.index(lower)
+        last = METALS.index(upper)
+        for level in range(first, last):
+            self.cuts(CUTS[METALS[level]], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.22)
+        if pads:
+            for level in range(first, last + 1):
+                self.box(METALS[level], x1, y1, x2, y2)
+
+    def label(self, layer, name, x1, y1, x2, y2):
+        pin = self.layout.layer(LAYERS[layer][0], 2)
+        self.cell.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
+        self.cell.shapes(pin).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+    def place(self, child, x, y, mirror_x=False, mirror_y=False):
+        if mirror_x and mirror_y:
+            trans = pya.DTrans(pya.DTrans.R180, pya.DVector(x, y))
+        elif mirror_x:
+            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y))
+        elif mirror_y:
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(x, y))
+        else:
+            trans = pya.DTrans(pya.DVector(x, y))
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Kit:
+    """The kit's fixed npn13G2 cell and its PCells, each variant made once."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cells = {}
+        self.layout.read(PR_GDS)
+        self.npn = self.layout.cell("npn13G2")
+        for cell in list(self.layout.top_cells()):
+            if cell.cell_index() != self.npn.cell_index():
+                self.layout.prune_cell(cell.cell_index(), -1)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+
+class Bus:
+    """A horizontal Metal4 line that vertical stubs land on."""
+
+    def __init__(self, canvas, net, y, width):
+        self.canvas = canvas
+        self.net = net
+        self.y = y
+        self.width = width
+        self.x_min = None
+        self.x_max = None
+
+    def reach(self, x):
+        self.x_min = x if self.x_min is None else min(self.x_min, x)
+        self.x_max = x if self.x_max is None else max(self.x_max, x)
+
+    def land(self, metal, x, from_y, half=0.145):
+        """Vertical stub on Metal3 (from below) or Metal5 (from above), from from_y onto this bus."""
+        far = self.y + self.width / 2 if from_y < self.y else self.y - self.width / 2
+        self.canvas.box(metal, x - half, from_y, x + half, far)
+        self.canvas.cuts("v3" if metal == "m3" else "v4", x - half, self.y - self.width / 2 + 0.005,
+                         x + half, self.y + self.width / 2 - 0.005, 0.19, 0.22)
+        self.reach(x - half - 0.3)
+        self.reach(x + half + 0.3)
+
+    def draw(self):
+        self.canvas.box("m4", self.x_min, self.y - self.width / 2, self.x_max, self.y + self.width / 2)
+
+
+def ptap_ring(canvas, x1, y1, x2, y2, width=0.5):
+    for (a, b, c, d) in [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                         (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]:
+        canvas.box("activ", a, b, c, d)
+        canvas.box("m1", a, b, c, d)
+    for (a, b, c, d) in [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                         (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]:
+        canvas.box("psd", a - 0.2, b - 0.2, c + 0.2, d + 0.2)
+    inset = width / 2
+    canvas.cuts("cont", x1 + 1.0, y1 + inset - 0.08, x2 - 1.0, y1 + inset + 0.08, 0.16, 0.2)
+    canvas.cuts("cont", x1 + 1.0, y2 - inset - 0.08, x2 - 1.0, y2 - inset + 0.08, 0.16, 0.2)
+    canvas.cuts("cont", x1 + inset - 0.08, y1 + 1.0, x1 + inset + 0.08, y2 - 1.0, 0.16, 0.2)
+    canvas.cuts("cont", x2 - inset - 0.08, y1 + 1.0, x2 - inset + 0.08, y2 - 1.0, 0.16, 0.2)
+
+
+# npn13G2 fixed cell, local frame: collector strip on Metal1 above, base strip below, emitter on Metal2.
+# Each terminal leaves on its own track so that stubs of one device never meet.
+C_TRACK = -0.75
+B_TRACK = -0.25
+E_TRACK = 0.75
+C_Y = 1.14
+B_Y = -1.13
+
+
+class Npn:
+    def __init__(self, canvas, kit, x, y, flip):
+        self.canvas = canvas
+        self.x = x
+        self.y = y
+        self.sign = -1 if flip else 1
+        canvas.place(kit.npn, x, y, mirror_y=flip)
+
+    def at(self, dx, dy):
+        return self.x + dx, self.y + self.sign * dy
+
+    def rect(self, layer, x1, y1, x2, y2):
+        ax, ay = self.at(x1, y1)
+        bx, by = self.at(x2, y2)
+        self.canvas.box(layer, ax, ay, bx, by)
+
+    def collector(self, bus, metal):
+        self.rect("m2", -0.975, 1.02, -0.30, 1.26)
+        x, y = self.at(C_TRACK, C_Y)
+        self.canvas.via("m1", x, y)
+        self.terminal(bus, metal, x, y)
+
+    def wide_collector(self, bus):
+        """Quad collector, 2 mA: four cuts a level and a Metal3 stub as wide as the strip."""
+        self.rect("m2", -0.975, 1.02, 0.975, 1.26)
+        for dx in (-0.615, -0.205, 0.205, 0.615):
+            x, y = self.at(dx, C_Y)
+            self.canvas.via("m1", x, y)
+            self.canvas.via("m2", x, y)
+        x, y = self.at(0.0, C_Y)
+        toward = 1 if bus.y > y else -1
+        bus.land("m3", x, y - toward * 0.1, half=0.76)
+
+    def base(self, bus, metal):
+        self.rect("m2", -0.70, -1.25, 0.10, -1.01)
+        x, y = self.at(B_TRACK, B_Y)
+        self.canvas.via("m1", x, y)
+        self.terminal(bus, metal, x, y)
+
+    def emitter(self, bus, metal):
+        x, y = self.at(E_TRACK, 0.0)
+        self.terminal(bus, metal, x, y)
+
+    def wide_emitter(self, bus):
+        """Quad emitter, 2 mA: six cuts a level up to a Metal5 stub."""
+        self.rect("m3", 0.25, -0.56, 0.95, 0.56)
+        self.rect("m4", 0.25, -0.56, 0.95, 0.56)
+        for dx in (0.395, 0.805):
+            for dy in (-0.41, 0.0, 0.41):
+                x, y = self.at(dx, dy)
+                for lower in ("m2", "m3", "m4"):
+                    self.canvas.via(lower, x, y)
+        x, y = self.at(0.6, 0.0)
+        toward = 1 if bus.y > y else -1
+        bus.land("m5", x, y - toward * 0.51, half=0.35)
+
+    def terminal(self, bus, metal, x, y):
+        self.canvas.via("m2", x, y)
+        toward = 1 if bus.y > y else -1
+        if metal == "m5":
+            self.canvas.box("m3", x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+            self.canvas.box("m4", x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+            self.canvas.via("m3", x, y)
+            self.canvas.via("m4", x, y)
+        bus.land(metal, x, y - toward * 0.1)
+
+    def tie_off(self, ring_x):
+        """Dummy: collector, base and emitter shorted to the substrate ring so that LVS drops it."""
+        self.rect("m1", -0.975, -1.25, 0.975, 1.26)
+        x, y = self.at(0, 0)
+        self.canvas.box("m1", x, y - 0.25, ring_x, y + 0.25)
+
+
+def draw_gilbert(canvas, kit, x0, y0):
+    """Draws the Gilbert half with its lower left corner near (x0, y0); returns its port boxes."""
+    ports = []
+    c = canvas
+
+    # floorplan
+    x_npn = x0 + 10.0
+    y_cap = y0 + 0.6
+    y_rb = y0 + 65.0
+    y_row2 = y0 + 76.0
+    y_row1 = y_row2 + 10.0
+    y_quad = y_row1 + 12.0
+    y_load = y_quad + 8.0
+    x_left = x0 + 0.5
+
+    columns = [x_npn + i * NPN_PITCH for i in range(10)]
+    x_right_npn = columns[-1] + 3.35
+
+    # buses
+    middle = {
+        "e1": Bus(c, "e1", y_row2 + 3.0, 1.0),
+        "e2": Bus(c, "e2", y_row2 + 4.6, 1.0),
+        "rfb": Bus(c, "rfb", y_row2 + 6.0, 0.6),
+        "b2": Bus(c, "b2", y_row2 + 7.2, 0.6),
+    }
+    bottom = {
+        "qe2": Bus(c, "qe2", y_row2 - 2.5, 1.0),
+        "qe1": Bus(c, "qe1", y_row2 - 4.1, 1.0),
+    }
+    top = {
+        "qe1": Bus(c, "qe1", y_row1 + 3.0, 1.0),
+        "qe2": Bus(c, "qe2", y_row1 + 4.6, 1.0),
+        "lo_p": Bus(c, "lo_p", y_row1 + 6.0, 0.6),
+        "lo_n": Bus(c, "lo_n", y_row1 + 7.2, 0.6),
+    }
+    out = {
+        "outp": Bus(c, "outp", y_quad + 3.0, 1.0),
+        "outn": Bus(c, "outn", y_quad + 4.6, 1.0),
+    }
+
+    # input pair, two rows of ABBA with a dummy at each end; row 2 is row 1 mirrored in y
+    side = {"A": ("qe1", "rfb", "e1"), "B": ("qe2", "b2", "e2")}
+    ring_ip = (x_npn - 5.35, y_row2 - 5.8, x_right_npn + 2.0, y_row1 + 5.8)
+    for y, flip, pattern in [(y_row1, False, "DABBAABBAD"), (y_row2, True, "DBAABBAABD")]:
+        for x, kind in zip(columns, pattern):
+            device = Npn(c, kit, x, y, flip)
+            if kind == "D":
+                device.tie_off(ring_ip[0] if x == columns[0] else ring_ip[2])
+                continue
+            collector, base, emitter = side[kind]
+            if flip:
+                device.collector(bottom[collector], "m5")
+                device.base(middle[base], "m3")
+                device.emitter(middle[emitter], "m3")
+            else:
+                device.collector(top[collector], "m3")
+                device.base(middle[base], "m5")
+                device.emitter(middle[emitter], "m5")
+    ptap_ring(c, *ring_ip)
+
+    # collector buses below row 2 rise to those above row 1 beside the right dummies
+    for net, x in [("qe1", x_right_npn + 3.5), ("qe2", x_right_npn + 5.5)]:
+        low = bottom[net]
+        high = top[net]
+        c.box("m3", x - 0.5, low.y - 0.5, x + 0.5, high.y + 0.5)
+        c.cuts("v3", x - 0.5, low.y - 0.5, x + 0.5, low.y + 0.5, 0.19, 0.22)
+        c.cuts("v3", x - 0.5, high.y - 0.5, x + 0.5, high.y + 0.5, 0.19, 0.22)
+        low.reach(x + 0.6)
+        high.reach(x + 0.6)
+
+    # switching quad in the middle four columns as Q3 Q5 Q6 Q4, so that the left half mirrors
+    # onto the right with outp and lo_p exchanged for outn and lo_n
+    quad = [("outp", "lo_p", "qe1"), ("outp", "lo_n", "qe2"), ("outn", "lo_p", "qe2"), ("outn", "lo_n", "qe1")]
+    for x, (collector, base, emitter) in zip(columns[3:7], quad):
+        device = Npn(c, kit, x, y_quad, False)
+        device.wide_collector(out[collector])
+        device.base(top[base], "m5")
+        device.wide_emitter(top[emitter])
+    ring_quad = (columns[3] - 5.35, y_quad - 5.3, columns[6] + 5.35, y_quad + 5.8)
+    ptap_ring(c, *ring_quad)
+
+    # loads, ABBA with a dummy at each end, under one vcc bus
+    load = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{LOAD_LENGTH}u", b=0)
+    shunt = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{SHUNT_LENGTH}u", b=0)
+    centre = (columns[0] + columns[-1]) / 2
+    load_x = [snap(centre - (10 * LOAD_PITCH - 1.2) / 2 + k * LOAD_PITCH) for k in range(10)]
+    vcc = Bus(c, "vcc", y_load + LOAD_LENGTH + 0.8, 2.0)
+    for x, kind in zip(load_x, "DABBAABBAD"):
+        resistor(c, load, x, y_load, LOAD_LENGTH, vcc, None if kind == "D" else out["outp" if kind == "A" else "outn"])
+
+    # shunt pair, side by side and mirrored, each in its own well tied to its source
+    x_pmos = load_x[-1] + LOAD_WIDTH + 4.5
+    y_pmos = y_load + 1.0
+    axis = x_pmos + 17.9 + 2.12
+    y_shunt = y_load + LOAD_LENGTH - SHUNT_LENGTH
+    shunt_x = [snap(axis - (4 * LOAD_PITCH - 1.2) / 2 + k * LOAD_PITCH) for k in range(4)]
+    for x in (shunt_x[0], shunt_x[3]):
+        resistor(c, shunt, x, y_shunt, SHUNT_LENGTH, vcc, None)
+    x_edge = axis + 23.0
+    gate_y = []
+    for x, mirror, net, rs_x, gate_net in [(x_pmos, False, "outp", shunt_x[1], "shp"),
+                                           (2 * axis - x_pmos, True, "outn", shunt_x[2], "shn")]:
+        source = resistor(c, shunt, rs_x, y_shunt, SHUNT_LENGTH, vcc, None, bottom_free=True)
+        gate_y.append(shunt_pmos(c, kit, x, y_pmos, mirror, out[net], source))
+    (gp_x, gp_y), (gn_x, gn_y) = gate_y
+    c.box("m4", gp_x - 0.4, gp_y + 0.1, gp_x + 0.4, y_pmos - 2.0)
+    c.box("m4", gp_x - 0.4, y_pmos - 2.0, x_edge, y_pmos - 1.6)
+    c.box("m4", gn_x - 0.4, gn_y - 0.17, x_edge, gn_y + 0.17)
+    ports.append(("m4", "shp", x_edge - 1.0, y_pmos - 2.0, x_edge, y_pmos - 1.6))
+    ports.append(("m4", "shn", x_edge - 1.0, gn_y - 0.17, x_edge, gn_y + 0.17))
+    vcc.reach(x_left)
+    vcc.reach(shunt_x[3] + LOAD_WIDTH + 0.3)
+    ports.append(("m4", "vcc", x_left, vcc.y - 1.0, x_left + 2.0, vcc.y + 1.0))
+    for bus in out.values():
+        ports.append(("m4", bus.net, bus.x_max - 1.0, bus.y - bus.width / 2, bus.x_max, bus.y + bus.width / 2))
+
+    # base resistors below the pair, rfb and b2 rise on Metal3 to their buses
+    base = kit.pcell("rppd", w="10u", l="3.6u", b=0)
+    rb1_x = x0 + 3.0
+    rb2_x = x0 + 15.5
+    for x in (rb1_x, rb2_x):
+        c.place(base, x, y_rb)
+        c.stack("m1", "m3", x + 2.0, y_rb + 3.73, x + 8.0, y_rb + 4.03)
+        c.stack("m1", "m2", x + 0.5, y_rb - 0.43, x + 9.5, y_rb - 0.13)
+    # both risers pass over the dummy column, which has no Metal3 of its own
+    middle["rfb"].land("m3", rb1_x + 5.0, y_rb + 3.73, half=0.5)
+    c.box("m3", columns[0] + 1.5, y_rb + 3.73, rb2_x + 2.0, y_rb + 4.03)
+    middle["b2"].land("m3", columns[0] + 2.0, y_rb + 3.73, half=0.5)
+
+    # capacitors in one row, bottom plates joined on Metal5 as ground
+    cap_vib = kit.pcell("cmim", w="58u", l="58u")
+    cap_b2 = kit.pcell("cmim", w="43u", l="43u")
+    caps = [(cap_vib, x0 + 4.0, 58.0), (cap_b2, x0 + 66.0, 43.0), (cap_b2, x0 + 113.0, 43.0)]
+    for cell, x, size in caps:
+        c.place(cell, x, y_cap)
+    c.box("m5", x0 + 60.0, y_cap + 5.0, x0 + 115.0, y_cap + 11.0)
+
+    # vib: both base resistor ends, the decoupling capacitor and the port on one Metal2 strap
+    vib_x = x0 + 12.0
+    top_plate(c, vib_x, y_cap + 57.92, 4.0, y_rb - 3.6, y_rb - 1.6)
+    c.stack("m2", "m5", vib_x, y_rb - 3.6, vib_x + 4.0, y_rb - 1.6)
+    c.box("m2", x_left, y_rb - 3.6, rb2_x + 9.5, y_rb - 0.13)
+    ports.append(("m2", "vib", x_left, y_rb - 3.6, x_left + 1.0, y_rb - 1.6))
+
+    # b2: both capacitors through a TopMetal1 strap, then a Metal3 riser onto the b2 bus
+    b2_y = y_cap + 43.0 + 3.0
+    for cell, x, size in caps[1:]:
+        top_plate(c, x + 18.0, y_cap + 42.92, 4.0, b2_y, b2_y + 2.4)
+    c.box("tm1", x0 + 84.0, b2_y, x0 + 135.0, b2_y + 2.4)
+    riser_x = x0 + 110.0
+    c.stack("m3", "m5", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4, pads=False)
+    c.box("m3", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
+    c.box("m4", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
+    c.box("m5", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
+    c.cuts("tv1", riser_x - 1.5 + 0.42, b2_y + 0.42, riser_x + 1.5 - 0.42, b2_y + 2.4 - 0.42, 0.42, 0.42)
+    middle["b2"].land("m3", riser_x, b2_y + 1.0, half=0.5)
+
+    # ground: both substrate rings and the capacitor plates
+    c.box("m1", columns[3] - 5.35, ring_ip[3] - 0.5, columns[3] - 4.35, ring_quad[1] + 0.5)
+    gnd_x = x0 + 40.0
+    c.stack("m1", "m5", gnd_x, ring_ip[1], gnd_x + 6.0, ring_ip[1] + 0.5)
+    c.box("m5", gnd_x, y_cap + 58.0, gnd_x + 6.0, ring_ip[1] + 0.5)
+    ports.append(("m5", "gnd", gnd_x, y_cap + 60.0, gnd_x + 6.0, y_cap + 62.0))
+
+    # ports on the left end of the RF and LO buses
+    for bus in [middle["e1"], middle["e2"], middle["rfb"], top["lo_p"], top["lo_n"]]:
+        bus.reach(x_left)
+        ports.append(("m4", bus.net, x_left, bus.y - bus.width / 2, x_left + 1.0, bus.y + bus.width / 2))
+    for bus in [top["qe1"], top["qe2"]]:
+        ports.append(("m4", bus.net, bus.x_max - 1.0, bus.y - bus.width / 2, bus.x_max, bus.y + bus.width / 2))
+
+    buses = list(middle.values()) + list(bottom.values()) + list(top.values()) + list(out.values()) + [vcc]
+    for bus in buses:
+        bus.draw()
+    return ports
+
+
+def resistor(c, cell, x, y, length, vcc, bus, bottom_free=False):
+    """rppd unit, top end on vcc, bottom end on a bus below (Metal5 stub), or tied to vcc as a dummy."""
+    c.place(cell, x, y)
+    top = (x + 0.3, y + length + 0.13, x + LOAD_WIDTH - 0.3, y + length + 0.43)
+    c.stack("m1", "m4", *top)
+    vcc.reach(x - 0.3)
+    vcc.reach(x + LOAD_WIDTH + 0.3)
+    bottom = (x + 0.3, y - 0.43, x + LOAD_WIDTH - 0.3, y - 0.13)
+    if bottom_free:
+        c.stack("m1", "m3", *bottom)
+        return bottom
+    if bus is None:
+        c.stack("m1", "m2", *bottom)
+        c.box("m2", x + 1.5, y - 0.43, x + 2.5, y + length + 0.43)
+        return None
+    c.stack("m1", "m4", *bottom)
+    c.box("m5", x + 1.5, y - 0.43, x + 2.5, y - 0.13)
+    c.cuts("v4", x + 1.5, y - 0.43, x + 2.5, y - 0.13, 0.19, 0.22)
+    bus.land("m5", x + 2.0, y - 0.13, half=0.5)
+    return None
+
+
+def top_plate(c, x, plate_y, width, y1, y2):
+    """TopMetal1 from a capacitor's top plate to a Metal5 island clear of its bottom plate."""
+    c.box("tm1", x, plate_y - 2.0, x + width, y2)
+    c.box("m5", x, y1, x + width, y2)
+    c.cuts("tv1", x + 0.42, y1 + 0.42, x + width - 0.42, y2 - 0.42, 0.42, 0.42)
+
+
+PMOS_FINGERS = 20
+PMOS_PITCH = 0.88
+
+
+def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
+    """sg13_hv_pmos, w=200u l=0.5u ng=20, with its gate bar, straps and source-tied well."""
+    device = kit.pcell("pmosHV", w="200u", l="0.5u", ng=PMOS_FINGERS)
+    tap = kit.pcell("ntap1", w="17.9u", l="1u")
+    sign = -1 if mirror else 1
+    c.place(device, x, y, mirror_x=mirror)
+    c.place(tap, x + sign * 17.9 if mirror else x, y + 11.2)
+
+    def box(layer, x1, y1, x2, y2):
+        c.box(layer, x + sign * x1, y + y1, x + sign * x2, y + y2)
+
+    box("nwell", -0.62, -1.3, 18.52, 12.9)
+    box("thickox", -0.62, -1.3, 18.52, 12.9)
+
+    # gate fingers joined by a poly bar below the channel
+    for j in range(PMOS_FINGERS):
+        gx = 0.34 + PMOS_PITCH * j
+        box("poly", gx, -0.5, gx + 0.5, -0.18)
+        box("cont", gx + 0.17, -0.76, gx + 0.33, -0.60)
+    box("poly", 0.34, -0.86, 17.56, -0.5)
+    box("m1", 0.3, -0.85, 17.6, -0.51)
+
+    # sources strapped on Metal2 at the top together with the well tap, drains at the bottom
+    for k in range(11):
+        cx = 0.15 + 2 * PMOS_PITCH * k
+        box("m1", cx - 0.145, 8.855, cx + 0.145, 9.145)
+        box("v1", cx - 0.095, 8.905, cx + 0.095, 9.095)
+    for k in range(10):
+        cx = 1.03 + 2 * PMOS_PITCH * k
+        box("m1", cx - 0.145, 0.855, cx + 0.145, 1.145)
+        box("v1", cx - 0.095, 0.905, cx + 0.095, 1.095)
+    box("m2", 0.0, 8.75, 17.9, 12.1)
+    box("m2", 0.0, 0.75, 17.9, 1.25)
+    tap_x1, tap_x2 = sorted((x + sign * 0.4, x + sign * 17.5))
+    c.cuts("v1", tap_x1, y + 11.45, tap_x2, y + 11.95, 0.19, 0.22)
+
+    # source to its degeneration resistor on Metal3
+    sx1, sx2 = sorted((x + sign * 16.0, x + sign * 17.0))
+    c.cuts("v2", sx1 + 0.06, y + 9.0, sx2 - 0.06, y + 12.0, 0.19, 0.22)
+    c.box("m3", sx1, y + 8.8, sx2, source_pad[3])
+
+    # drain onto its output bus on Metal5
+    dx1, dx2 = sorted((x + sign * 8.45, x + sign * 9.45))
+    c.stack("m2", "m4", dx1, y + 0.75, dx2, y + 1.25)
+    c.box("m5", dx1, y + 0.75, dx2, y + 1.25)
+    c.cuts("v4", dx1 + 0.06, y + 0.75, dx2 - 0.06, y + 1.25, 0.19, 0.22)
+    drain_bus.land("m5", (dx1 + dx2) / 2, y + 1.25, half=0.5)
+
+    # gate stack at the outer end for the mirrored device, the inner end for the other
+    gx1, gx2 = sorted((x + sign * 16.4, x + sign * 17.4)) if not mirror else sorted((x + sign * 0.4, x + sign * 1.4))
+    c.stack("m1", "m4", gx1, y - 0.85, gx2, y - 0.51)
+    return (gx1 + gx2) / 2, y - 0.68
+
+
+def main():
+    output = globals().get("output", "build/gds/gilbert.gds")
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    kit = Kit(layout)
+    top = layout.create_cell("gilbert")
+    canvas = Canvas(layout, top)
+
+    ports = draw_gilbert(canvas, kit, 0.0, 0.0)
+    for layer, name, x1, y1, x2, y2 in ports:
+        canvas.label(layer, name, x1, y1, x2, y2)
+
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+
+
+main()
