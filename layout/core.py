@@ -1,5 +1,4 @@
-# Drawn core of EUCOS: places the kit's devices and draws every wire, in the core's own um.
-# Run as: klayout -zz -rd output=build/gds/gilbert.gds -r layout/core.py
+# Drawn core of EUCOS, placed and wired in its own coordinates (um); run by make layout
 
 import os
 
@@ -21,8 +20,11 @@ LAYERS = {
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
 
+# npn13G2 cells abut so that neighbours share their substrate ring
 NPN_PITCH = 5.8
 LOAD_PITCH = 5.2
+PMOS_FINGERS = 20
+PMOS_PITCH = 0.88
 
 
 class Canvas:
@@ -36,11 +38,12 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(box)
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """Fills the box with as many cuts as fit, centred."""
+        """As many cuts as fit in the box, centred."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         nx = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
         ny = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+        # arrays larger than 3 x 3 need the wider spacing (V1.b1 and the like)
         if nx > 3 and ny > 3:
             space = 0.29
             nx = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
@@ -57,15 +60,14 @@ class Canvas:
     def via(self, lower, x, y):
         self.box(CUTS[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def stack(self, lower, upper, x1, y1, x2, y2, pads=True):
-        """Via arrays from metal lower to metal upper over one box, with the metals between."""
+    def stack(self, lower, upper, x1, y1, x2, y2):
+        """Via arrays from metal lower to metal upper over one box, with every metal between."""
         first = METALS.index(lower)
         last = METALS.index(upper)
         for level in range(first, last):
             self.cuts(CUTS[METALS[level]], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.22)
-        if pads:
-            for level in range(first, last + 1):
-                self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last + 1):
+            self.box(METALS[level], x1, y1, x2, y2)
 
     def label(self, layer, name, x1, y1, x2, y2):
         pin = self.layout.layer(LAYERS[layer][0], 2)
@@ -73,9 +75,7 @@ class Canvas:
         self.cell.shapes(pin).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
     def place(self, child, x, y, mirror_x=False, mirror_y=False):
-        if mirror_x and mirror_y:
-            trans = pya.DTrans(pya.DTrans.R180, pya.DVector(x, y))
-        elif mirror_x:
+        if mirror_x:
             trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x, y))
         elif mirror_y:
             trans = pya.DTrans(pya.DTrans.M0, pya.DVector(x, y))
@@ -94,6 +94,7 @@ class Kit:
     def __init__(self, layout):
         self.layout = layout
         self.cells = {}
+        # The npn13G2 PCell draws a device that the DRC deck refuses, so the fixed cell is read instead.
         self.layout.read(PR_GDS)
         self.npn = self.layout.cell("npn13G2")
         for cell in list(self.layout.top_cells()):
@@ -237,7 +238,7 @@ def draw_gilbert(canvas, kit, x0, y0):
     ports = []
     c = canvas
 
-    # floorplan
+    # floorplan, bottom to top
     x_npn = x0 + 10.0
     y_cap = y0 + 0.6
     y_rb = y0 + 65.0
@@ -272,7 +273,9 @@ def draw_gilbert(canvas, kit, x0, y0):
         "outn": Bus(c, "outn", y_quad + 4.6, 1.0),
     }
 
-    # input pair, two rows of ABBA with a dummy at each end; row 2 is row 1 mirrored in y
+    # input pair
+    # Two ABBA rows with a dummy at each end. Row 2 is row 1 mirrored in y, so bases and emitters of
+    # both rows meet on the middle buses and the collectors leave on the outside.
     side = {"A": ("qe1", "rfb", "e1"), "B": ("qe2", "b2", "e2")}
     ring_ip = (x_npn - 5.35, y_row2 - 5.8, x_right_npn + 2.0, y_row1 + 5.8)
     for y, flip, pattern in [(y_row1, False, "DABBAABBAD"), (y_row2, True, "DBAABBAABD")]:
@@ -292,7 +295,7 @@ def draw_gilbert(canvas, kit, x0, y0):
                 device.emitter(middle[emitter], "m5")
     ptap_ring(c, *ring_ip)
 
-    # collector buses below row 2 rise to those above row 1 beside the right dummies
+    # qe risers right of the pair
     for net, x in [("qe1", x_right_npn + 3.5), ("qe2", x_right_npn + 5.5)]:
         low = bottom[net]
         high = top[net]
@@ -302,8 +305,9 @@ def draw_gilbert(canvas, kit, x0, y0):
         low.reach(x + 0.6)
         high.reach(x + 0.6)
 
-    # switching quad in the middle four columns as Q3 Q5 Q6 Q4, so that the left half mirrors
-    # onto the right with outp and lo_p exchanged for outn and lo_n
+    # switching quad
+    # Q3 Q5 Q6 Q4 in the middle columns: the left half mirrors onto the right with outp and lo_p
+    # exchanged for outn and lo_n.
     quad = [("outp", "lo_p", "qe1"), ("outp", "lo_n", "qe2"), ("outn", "lo_p", "qe2"), ("outn", "lo_n", "qe1")]
     for x, (collector, base, emitter) in zip(columns[3:7], quad):
         device = Npn(c, kit, x, y_quad, False)
@@ -313,7 +317,7 @@ def draw_gilbert(canvas, kit, x0, y0):
     ring_quad = (columns[3] - 5.35, y_quad - 5.3, columns[6] + 5.35, y_quad + 5.8)
     ptap_ring(c, *ring_quad)
 
-    # loads, ABBA with a dummy at each end, under one vcc bus
+    # loads, ABBA with end dummies
     load = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{LOAD_LENGTH}u", b=0)
     shunt = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{SHUNT_LENGTH}u", b=0)
     centre = (columns[0] + columns[-1]) / 2
@@ -322,7 +326,7 @@ def draw_gilbert(canvas, kit, x0, y0):
     for x, kind in zip(load_x, "DABBAABBAD"):
         resistor(c, load, x, y_load, LOAD_LENGTH, vcc, None if kind == "D" else out["outp" if kind == "A" else "outn"])
 
-    # shunt pair, side by side and mirrored, each in its own well tied to its source
+    # shunt pair and its degeneration
     x_pmos = load_x[-1] + LOAD_WIDTH + 4.5
     y_pmos = y_load + 1.0
     axis = x_pmos + 17.9 + 2.12
@@ -332,8 +336,7 @@ def draw_gilbert(canvas, kit, x0, y0):
         resistor(c, shunt, x, y_shunt, SHUNT_LENGTH, vcc, None)
     x_edge = axis + 23.0
     gate_y = []
-    for x, mirror, net, rs_x, gate_net in [(x_pmos, False, "outp", shunt_x[1], "shp"),
-                                           (2 * axis - x_pmos, True, "outn", shunt_x[2], "shn")]:
+    for x, mirror, net, rs_x in [(x_pmos, False, "outp", shunt_x[1]), (2 * axis - x_pmos, True, "outn", shunt_x[2])]:
         source = resistor(c, shunt, rs_x, y_shunt, SHUNT_LENGTH, vcc, None, bottom_free=True)
         gate_y.append(shunt_pmos(c, kit, x, y_pmos, mirror, out[net], source))
     (gp_x, gp_y), (gn_x, gn_y) = gate_y
@@ -348,7 +351,7 @@ def draw_gilbert(canvas, kit, x0, y0):
     for bus in out.values():
         ports.append(("m4", bus.net, bus.x_max - 1.0, bus.y - bus.width / 2, bus.x_max, bus.y + bus.width / 2))
 
-    # base resistors below the pair, rfb and b2 rise on Metal3 to their buses
+    # base resistors
     base = kit.pcell("rppd", w="10u", l="3.6u", b=0)
     rb1_x = x0 + 3.0
     rb2_x = x0 + 15.5
@@ -361,42 +364,41 @@ def draw_gilbert(canvas, kit, x0, y0):
     c.box("m3", columns[0] + 1.5, y_rb + 3.73, rb2_x + 2.0, y_rb + 4.03)
     middle["b2"].land("m3", columns[0] + 2.0, y_rb + 3.73, half=0.5)
 
-    # capacitors in one row, bottom plates joined on Metal5 as ground
+    # capacitors, bottom plates joined as ground
     cap_vib = kit.pcell("cmim", w="58u", l="58u")
     cap_b2 = kit.pcell("cmim", w="43u", l="43u")
-    caps = [(cap_vib, x0 + 4.0, 58.0), (cap_b2, x0 + 66.0, 43.0), (cap_b2, x0 + 113.0, 43.0)]
-    for cell, x, size in caps:
-        c.place(cell, x, y_cap)
-    c.box("m5", x0 + 60.0, y_cap + 5.0, x0 + 115.0, y_cap + 11.0)
+    cap_x = x0 + 66.0
+    y_cap2 = y_cap + 47.4
+    c.place(cap_vib, x0 + 4.0, y_cap)
+    c.place(cap_b2, cap_x, y_cap)
+    c.place(cap_b2, cap_x + 8.0, y_cap2)
+    c.box("m5", x0 + 60.0, y_cap + 5.0, cap_x + 4.0, y_cap + 11.0)
+    c.box("m5", cap_x + 34.0, y_cap + 43.0, cap_x + 40.0, y_cap2 + 1.0)
 
-    # vib: both base resistor ends, the decoupling capacitor and the port on one Metal2 strap
+    # vib strap
     vib_x = x0 + 12.0
     top_plate(c, vib_x, y_cap + 57.92, 4.0, y_rb - 3.6, y_rb - 1.6)
     c.stack("m2", "m5", vib_x, y_rb - 3.6, vib_x + 4.0, y_rb - 1.6)
     c.box("m2", x_left, y_rb - 3.6, rb2_x + 9.5, y_rb - 0.13)
     ports.append(("m2", "vib", x_left, y_rb - 3.6, x_left + 1.0, y_rb - 1.6))
 
-    # b2: both capacitors through a TopMetal1 strap, then a Metal3 riser onto the b2 bus
-    b2_y = y_cap + 43.0 + 3.0
-    for cell, x, size in caps[1:]:
-        top_plate(c, x + 18.0, y_cap + 42.92, 4.0, b2_y, b2_y + 2.4)
-    c.box("tm1", x0 + 84.0, b2_y, x0 + 135.0, b2_y + 2.4)
-    riser_x = x0 + 110.0
-    c.stack("m3", "m5", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4, pads=False)
-    c.box("m3", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
-    c.box("m4", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
-    c.box("m5", riser_x - 1.5, b2_y, riser_x + 1.5, b2_y + 2.4)
-    c.cuts("tv1", riser_x - 1.5 + 0.42, b2_y + 0.42, riser_x + 1.5 - 0.42, b2_y + 2.4 - 0.42, 0.42, 0.42)
-    middle["b2"].land("m3", riser_x, b2_y + 1.0, half=0.5)
+    # b2 top plates and riser
+    riser_x = cap_x + 20.0
+    island = (riser_x - 2.0, y_cap + 44.4, riser_x + 2.0, y_cap2 - 1.4)
+    c.box("tm1", island[0], y_cap + 40.92, island[2], y_cap2 + 2.68)
+    c.box("m5", *island)
+    c.cuts("tv1", island[0] + 0.42, island[1] + 0.42, island[2] - 0.42, island[3] - 0.42, 0.42, 0.42)
+    c.stack("m3", "m5", *island)
+    middle["b2"].land("m3", riser_x, island[1] + 0.8, half=0.5)
 
-    # ground: both substrate rings and the capacitor plates
+    # ground
     c.box("m1", columns[3] - 5.35, ring_ip[3] - 0.5, columns[3] - 4.35, ring_quad[1] + 0.5)
     gnd_x = x0 + 40.0
     c.stack("m1", "m5", gnd_x, ring_ip[1], gnd_x + 6.0, ring_ip[1] + 0.5)
     c.box("m5", gnd_x, y_cap + 58.0, gnd_x + 6.0, ring_ip[1] + 0.5)
     ports.append(("m5", "gnd", gnd_x, y_cap + 60.0, gnd_x + 6.0, y_cap + 62.0))
 
-    # ports on the left end of the RF and LO buses
+    # ports
     for bus in [middle["e1"], middle["e2"], middle["rfb"], top["lo_p"], top["lo_n"]]:
         bus.reach(x_left)
         ports.append(("m4", bus.net, x_left, bus.y - bus.width / 2, x_left + 1.0, bus.y + bus.width / 2))
@@ -410,7 +412,7 @@ def draw_gilbert(canvas, kit, x0, y0):
 
 
 def resistor(c, cell, x, y, length, vcc, bus, bottom_free=False):
-    """rppd unit, top end on vcc, bottom end on a bus below (Metal5 stub), or tied to vcc as a dummy."""
+    """rppd unit with its top end on vcc; with no bus it is a dummy, both ends on vcc, which LVS drops."""
     c.place(cell, x, y)
     top = (x + 0.3, y + length + 0.13, x + LOAD_WIDTH - 0.3, y + length + 0.43)
     c.stack("m1", "m4", *top)
@@ -438,10 +440,6 @@ def top_plate(c, x, plate_y, width, y1, y2):
     c.cuts("tv1", x + 0.42, y1 + 0.42, x + width - 0.42, y2 - 0.42, 0.42, 0.42)
 
 
-PMOS_FINGERS = 20
-PMOS_PITCH = 0.88
-
-
 def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
     """sg13_hv_pmos, w=200u l=0.5u ng=20, with its gate bar, straps and source-tied well."""
     device = kit.pcell("pmosHV", w="200u", l="0.5u", ng=PMOS_FINGERS)
@@ -453,10 +451,11 @@ def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
     def box(layer, x1, y1, x2, y2):
         c.box(layer, x + sign * x1, y + y1, x + sign * x2, y + y2)
 
+    # own well, widened over the gate bar and the tap
     box("nwell", -0.62, -1.3, 18.52, 12.9)
     box("thickox", -0.62, -1.3, 18.52, 12.9)
 
-    # gate fingers joined by a poly bar below the channel
+    # gate bar
     for j in range(PMOS_FINGERS):
         gx = 0.34 + PMOS_PITCH * j
         box("poly", gx, -0.5, gx + 0.5, -0.18)
@@ -464,7 +463,7 @@ def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
     box("poly", 0.34, -0.86, 17.56, -0.5)
     box("m1", 0.3, -0.85, 17.6, -0.51)
 
-    # sources strapped on Metal2 at the top together with the well tap, drains at the bottom
+    # source and well strap, drain strap
     for k in range(11):
         cx = 0.15 + 2 * PMOS_PITCH * k
         box("m1", cx - 0.145, 8.855, cx + 0.145, 9.145)
@@ -478,19 +477,20 @@ def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
     tap_x1, tap_x2 = sorted((x + sign * 0.4, x + sign * 17.5))
     c.cuts("v1", tap_x1, y + 11.45, tap_x2, y + 11.95, 0.19, 0.22)
 
-    # source to its degeneration resistor on Metal3
+    # source riser
     sx1, sx2 = sorted((x + sign * 16.0, x + sign * 17.0))
     c.cuts("v2", sx1 + 0.06, y + 9.0, sx2 - 0.06, y + 12.0, 0.19, 0.22)
     c.box("m3", sx1, y + 8.8, sx2, source_pad[3])
 
-    # drain onto its output bus on Metal5
+    # drain stub
     dx1, dx2 = sorted((x + sign * 8.45, x + sign * 9.45))
     c.stack("m2", "m4", dx1, y + 0.75, dx2, y + 1.25)
     c.box("m5", dx1, y + 0.75, dx2, y + 1.25)
     c.cuts("v4", dx1 + 0.06, y + 0.75, dx2 - 0.06, y + 1.25, 0.19, 0.22)
     drain_bus.land("m5", (dx1 + dx2) / 2, y + 1.25, half=0.5)
 
-    # gate stack at the outer end for the mirrored device, the inner end for the other
+    # The gate leaves at the right end of either device, so the two gate lines run to the right
+    # edge without crossing.
     gx1, gx2 = sorted((x + sign * 16.4, x + sign * 17.4)) if not mirror else sorted((x + sign * 0.4, x + sign * 1.4))
     c.stack("m1", "m4", gx1, y - 0.85, gx2, y - 0.51)
     return (gx1 + gx2) / 2, y - 0.68
