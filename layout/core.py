@@ -322,7 +322,7 @@ def draw_gilbert(canvas, kit, x0, y0):
     shunt = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{SHUNT_LENGTH}u", b=0)
     centre = (columns[0] + columns[-1]) / 2
     load_x = [snap(centre - (10 * LOAD_PITCH - 1.2) / 2 + k * LOAD_PITCH) for k in range(10)]
-    vcc = Bus(c, "vcc", y_load + LOAD_LENGTH + 0.8, 2.0)
+    vcc = Bus(c, "vcc", y_load + LOAD_LENGTH + 1.3, 4.0)
     for x, kind in zip(load_x, "DABBAABBAD"):
         resistor(c, load, x, y_load, LOAD_LENGTH, vcc, None if kind == "D" else out["outp" if kind == "A" else "outn"])
 
