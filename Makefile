@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean layout
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff clean layout recovery-mismatch
 
 all: typical
 
@@ -33,6 +33,12 @@ plots: setup
 layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/gilbert.gds -r layout/core.py
+
+# recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
+CORNER ?= tt
+recovery-mismatch: setup
+	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 30 --at tail=15u --out build/recovery-mismatch/$(CORNER)
+	$(PYTHON) -m eucos_meas.mismatch build/recovery-mismatch/$(CORNER)/spec/recovery
 
 sizing:
 	$(PYTHON) sizing/size.py
