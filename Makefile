@@ -32,7 +32,7 @@ plots: setup
 # drawn core from the script, the Gilbert half for now
 layout:
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/gilbert.gds -r layout/core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/eucos_core.gds -r layout/core.py
 
 # recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
 CORNER ?= tt

@@ -496,18 +496,492 @@ def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
     return (gx1 + gx2) / 2, y - 0.68
 
 
+# offset loop, drawn in rows
+# Every device pin rises on Metal3 into the channel above or below its row, where each net has one
+# Metal4 bus. A net that lives in more than one place gets a Metal3 riser in the field on the left.
+BUS_WIDTH = 0.5
+BUS_PITCH = 1.2
+RISER_PITCH = 1.2
+PART_GAP = 1.2
+
+
+class Loop:
+    def __init__(self, canvas, kit, x_field, x_parts):
+        self.canvas = canvas
+        self.kit = kit
+        self.x_field = x_field
+        self.x_parts = x_parts
+        self.buses = {}
+        self.ends = {}
+
+    def bus(self, net, y, width=BUS_WIDTH):
+        bus = Bus(self.canvas, net, snap(y), width)
+        self.buses.setdefault(net, []).append(bus)
+        return bus
+
+    def extend(self, net, y):
+        """Carries a net's riser to y, for a port or a join."""
+        self.ends.setdefault(net, []).append(y)
+
+    def risers(self, order):
+        """Draws one riser for each net in order, joins its buses and returns their x."""
+        c = self.canvas
+        xs = {}
+        for k, net in enumerate(order):
+            x = self.x_field + 0.5 + k * RISER_PITCH
+            xs[net] = x
+            ys = [bus.y for bus in self.buses.get(net, [])] + self.ends.get(net, [])
+            c.box("m3", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+            for bus in self.buses.get(net, []):
+                bus.reach(x - 0.55)
+                bus.reach(x + 0.55)
+                c.cuts("v3", x - 0.25, bus.y - 0.25, x + 0.25, bus.y + 0.25, 0.19, 0.22)
+        for buses in self.buses.values():
+            for bus in buses:
+                bus.draw()
+        return xs
+
+
+class Mos:
+    """sg13_hv MOS PCell with the sources strapped along the top, the drains along the bottom, a gate bar below."""
+
+    def __init__(self, kind, w, l, ng, drain, gate, source):
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.ng = ng
+        self.finger = snap(w / ng)
+        self.pitch = l + 0.38
+        self.nets = (drain, gate, source)
+        margin = 0.62 if kind == "p" else 0.27
+        self.x_low = -margin
+        self.x_high = ng * self.pitch + 0.3 + margin
+        self.y_low = -0.86
+        self.y_high = self.finger + margin
+
+    def pins(self):
+        drain, gate, source = self.nets
+        return [(source, 0.15, self.finger - 0.17, True),
+                (drain, 0.15 + self.pitch, 0.17, True),
+                (gate, 0.34 + self.l / 2, -0.68, False)]
+
+    def draw(self, c, kit, x, y):
+        cell = kit.pcell("pmosHV" if self.kind == "p" else "nmosHV", w=f"{self.w:g}u", l=f"{self.l:g}u", ng=self.ng)
+        c.place(cell, x, y)
+        top = y + self.finger - 0.17
+        bottom = y + 0.17
+        strips = [x + 0.15 + k * self.pitch for k in range(self.ng + 1)]
+        for k, sx in enumerate(strips):
+            sy = top if k % 2 == 0 else bottom
+            c.box("m1", sx - 0.145, sy - 0.145, sx + 0.145, sy + 0.145)
+            c.via("m1", sx, sy)
+        sources = strips[0::2]
+        drains = strips[1::2]
+        c.box("m2", sources[0] - 0.25, top - 0.17, sources[-1] + 0.25, top + 0.17)
+        c.box("m2", drains[0] - 0.25, bottom - 0.17, drains[-1] + 0.25, bottom + 0.17)
+        c.via("m2", sources[0], top)
+        c.via("m2", drains[0], bottom)
+
+        # gate bar
+        gates = [x + 0.34 + k * self.pitch for k in range(self.ng)]
+        for gx in gates:
+            c.box("poly", gx, y - 0.5, gx + self.l, y - 0.18)
+            c.box("cont", gx + self.l / 2 - 0.08, y - 0.76, gx + self.l / 2 + 0.08, y - 0.60)
+        c.box("poly", gates[0], y - 0.86, gates[-1] + self.l, y - 0.5)
+        c.box("m1", gates[0], y - 0.85, gates[-1] + self.l, y - 0.51)
+        xg = gates[0] + self.l / 2
+        c.stack("m1", "m3", xg - 0.25, y - 0.85, xg + 0.25, y - 0.51)
+
+
+class Resistors:
+    """Resistors as straight segments side by side, joined by Metal2 jumpers below and above.
+
+    Each entry is (kind, w, l, segments, end_a, end_b); order lists which entry each segment
+    belongs to, left to right. With an even count both ends of a resistor are at the top."""
+
+    def __init__(self, entries, order):
+        self.entries = entries
+        self.order = order
+        self.xs = []
+        x = 0.0
+        for index in order:
+            self.xs.append(x)
+            x += entries[index][1] + PART_GAP
+        self.x_low = -0.2
+        self.x_high = x - PART_GAP + 0.2
+        self.length = max(snap(e[2] / e[3]) for e in entries)
+        # jumper levels, none shared where two jumpers would overlap
+        self.jumpers = []
+        for index, entry in enumerate(entries):
+            positions = [k for k, i in enumerate(order) if i == index]
+            for n in range(len(positions) - 1):
+                self.jumpers.append((n % 2 == 1, positions[n], positions[n + 1]))
+        self.levels = {}
+        for upper in (False, True):
+            taken = []
+            for jumper in sorted((j for j in self.jumpers if j[0] == upper), key=lambda j: self.center(j[1])):
+                x1, x2 = self.center(jumper[1]), self.center(jumper[2])
+                level = 0
+                while any(lv == level and a < x2 + 0.8 and x1 < b + 0.8 for lv, a, b in taken):
+                    level += 1
+                taken.append((level, x1, x2))
+                self.levels[jumper] = level
+        depth = 1 + max(self.levels.values(), default=0)
+        self.y_low = -1.0 - 0.6 * depth
+        self.y_high = self.length + 1.0 + 0.6 * depth
+
+    def center(self, k):
+        return self.xs[k] + self.entries[self.order[k]][1] / 2
+
+    def segment_length(self, index):
+        kind, w, l, segments, a, b = self.entries[index]
+        return snap(l / segments)
+
+    def pins(self):
+        pins = []
+        for index, (kind, w, l, segments, a, b) in enumerate(self.entries):
+            positions = [k for k, i in enumerate(self.order) if i == index]
+            length = self.segment_length(index)
+            first, last = positions[0], positions[-1]
+            pins.append((a, self.center(first), length + 0.28, True))
+            if segments % 2 == 0:
+                pins.append((b, self.center(last), length + 0.28, True))
+            else:
+                pins.append((b, self.center(last), -0.28, False))
+        return pins
+
+    def draw(self, c, kit, x, y):
+        for k, index in enumerate(self.order):
+            kind, w, l, segments, a, b = self.entries[index]
+            length = self.segment_length(index)
+            cell = kit.pcell(kind, w=f"{w:g}u", l=f"{length:g}u", b=0)
+            sx = x + self.xs[k]
+            c.place(cell, sx, y)
+        for index, (kind, w, l, segments, a, b) in enumerate(self.entries):
+            positions = [k for k, i in enumerate(self.order) if i == index]
+            length = self.segment_length(index)
+            for k in (positions[0], positions[-1]):
+                cx = x + self.center(k)
+                heads = [y + length + 0.28] if k == positions[0] or segments % 2 == 0 else []
+                if k == positions[-1] and segments % 2 == 1:
+                    heads = [y - 0.28]
+                if k == positions[0] and k == positions[-1]:
+                    heads = [y + length + 0.28, y - 0.28]
+                for hy in heads:
+                    c.box("m1", cx - w / 2 + 0.02, hy - 0.15, cx + w / 2 - 0.02, hy + 0.15)
+                    c.cuts("v1", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
+                    c.box("m2", cx - max(w / 2, 0.25), hy - 0.22, cx + max(w / 2, 0.25), hy + 0.22)
+                    c.cuts("v2", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
+                    c.box("m3", cx - max(w / 2, 0.25), hy - 0.22, cx + max(w / 2, 0.25), hy + 0.22)
+        for jumper in self.jumpers:
+            upper, k1, k2 = jumper
+            index = self.order[k1]
+            length = self.segment_length(index)
+            head = y + length + 0.28 if upper else y - 0.28
+            sign = 1 if upper else -1
+            level = head + sign * (0.8 + 0.6 * self.levels[jumper])
+            x1, x2 = x + self.center(k1), x + self.center(k2)
+            for sx in (x1, x2):
+                c.box("m1", sx - 0.15, min(head, level) - 0.15, sx + 0.15, max(head, level) + 0.15)
+                c.via("m1", sx, level)
+            c.box("m2", x1 - 0.15, level - 0.15, x2 + 0.15, level + 0.15)
+
+
+class Cap:
+    """cap_cmim unit, top plate out through TopMetal1 to an island above, bottom plate through a tab below."""
+
+    def __init__(self, size, top, bottom):
+        self.size = size
+        self.nets = (top, bottom)
+        self.x_low = -0.6
+        self.x_high = size + 0.6
+        self.y_low = -3.8
+        self.y_high = size + 4.4
+
+    def pins(self):
+        top, bottom = self.nets
+        middle = self.size / 2
+        return [(top, middle, self.size + 4.2, True), (bottom, middle, -3.6, False)]
+
+    def draw(self, c, kit, x, y):
+        s = self.size
+        c.place(kit.pcell("cmim", w=f"{s:g}u", l=f"{s:g}u"), x, y)
+        middle = x + s / 2
+        island = (middle - 2.0, y + s + 1.4, middle + 2.0, y + s + 4.4)
+        c.box("tm1", middle - 2.0, y + s - 3.0, middle + 2.0, island[3])
+        c.cuts("tv1", island[0] + 0.42, island[1] + 0.42, island[2] - 0.42, island[3] - 0.42, 0.42, 0.42)
+        c.stack("m3", "m5", *island)
+        c.box("m5", middle - 2.0, y - 3.8, middle + 2.0, y)
+        c.stack("m3", "m5", middle - 2.0, y - 3.8, middle + 2.0, y - 1.2)
+
+
+class Row:
+    """Parts left to right on one base line, with a channel of buses above and below."""
+
+    def __init__(self, parts, tap=None):
+        self.parts = parts
+        self.tap = tap
+        self.offsets = []
+        x = 2.5 if tap else 0.0
+        for part in parts:
+            x -= part.x_low
+            self.offsets.append(x)
+            x += part.x_high + PART_GAP
+        self.width = x - PART_GAP + (1.5 if tap else 0.0)
+        self.y_low = min(p.y_low for p in parts)
+        if tap:
+            self.y_low = -3.6
+        self.y_high = max(p.y_high for p in parts)
+        self.pins = []
+        for part, dx in zip(parts, self.offsets):
+            for net, px, py, up in part.pins():
+                self.pins.append((net, dx + px, py, up))
+        if tap:
+            self.pins.append(("vcc" if tap == "n" else "gnd", 0.9, -2.5, False))
+        self.up = list(dict.fromkeys(net for net, px, py, up in self.pins if up))
+        self.down = list(dict.fromkeys(net for net, px, py, up in self.pins if not up))
+        self.check()
+
+    def check(self):
+        pins = sorted(self.pins, key=lambda p: p[1])
+        for a, b in zip(pins, pins[1:]):
+            if b[1] - a[1] < 0.7 and a[3] == b[3]:
+                raise ValueError(f"stubs of {a[0]} and {b[0]} meet near x = {a[1]:.2f}")
+
+    def below(self):
+        return len(self.down) * BUS_PITCH + 0.6 - self.y_low
+
+    def above(self):
+        return len(self.up) * BUS_PITCH + 0.6 + self.y_high
+
+    def draw(self, loop, y):
+        c = loop.canvas
+        x = loop.x_parts
+        for part, dx in zip(self.parts, self.offsets):
+            part.draw(c, loop.kit, x + dx, y)
+        if self.tap:
+            self.draw_tap(c, loop.kit, x, y)
+        buses = {}
+        for k, net in enumerate(self.up):
+            buses[(net, True)] = loop.bus(net, y + self.y_high + 0.6 + k * BUS_PITCH + BUS_WIDTH / 2)
+        for k, net in enumerate(self.down):
+            buses[(net, False)] = loop.bus(net, y + self.y_low - 0.6 - k * BUS_PITCH - BUS_WIDTH / 2)
+        for net, px, py, up in self.pins:
+            buses[(net, up)].land("m3", x + px, y + py + (-0.15 if up else 0.15))
+
+    def draw_tap(self, c, kit, x, y):
+        length = snap(self.width)
+        cell = kit.pcell("ntap1" if self.tap == "n" else "ptap1", w=f"{length:g}u", l="1u")
+        c.place(cell, x, y - 3.0)
+        c.stack("m1", "m3", x + 0.4, y - 2.85, x + 1.4, y - 2.15)
+        c.box("thickox", x - 1.0, y - 4.0, x + length + 1.0, y + self.y_high + 0.3)
+        if self.tap == "n":
+            c.box("nwell", x - 1.0, y - 4.0, x + length + 1.0, y + self.y_high + 0.3)
+
+
+def npn_pairs(loop, y0, patterns):
+    """Stage-1 input array: two pairs of rows, each pair like the Gilbert input pair, in one grid."""
+    c = loop.canvas
+    kit = loop.kit
+    columns = [loop.x_parts + 5.35 + i * NPN_PITCH for i in range(len(patterns[0][0]))]
+    side = {"A": ("c1p", "sensep", "e1p"), "B": ("c1n", "sensen", "e1n")}
+    y = y0
+    for upper, lower in patterns:
+        y_row2 = y + 5.8
+        y_row1 = y_row2 + 10.0
+        middle = {"e1p": loop.bus("e1p", y_row2 + 3.0, 1.0), "e1n": loop.bus("e1n", y_row2 + 4.6, 1.0),
+                  "sensep": loop.bus("sensep", y_row2 + 6.0, 0.6), "sensen": loop.bus("sensen", y_row2 + 7.2, 0.6)}
+        bottom = {"c1n": loop.bus("c1n", y_row2 - 2.5, 1.0), "c1p": loop.bus("c1p", y_row2 - 4.1, 1.0)}
+        top = {"c1p": loop.bus("c1p", y_row1 + 3.0, 1.0), "c1n": loop.bus("c1n", y_row1 + 4.6, 1.0)}
+        ring = (columns[0] - 5.35, y_row2 - 5.8, columns[-1] + 5.35, y_row1 + 5.8)
+        for row_y, flip, pattern in [(y_row1, False, upper), (y_row2, True, lower)]:
+            for x, kind in zip(columns, pattern):
+                device = Npn(c, kit, x, row_y, flip)
+                if kind == "D":
+                    device.tie_off(ring[0] if x == columns[0] else ring[2])
+                    continue
+                collector, base, emitter = side[kind]
+                if flip:
+                    device.collector(bottom[collector], "m5")
+                    device.base(middle[base], "m3")
+                    device.emitter(middle[emitter], "m3")
+                else:
+                    device.collector(top[collector], "m3")
+                    device.base(middle[base], "m5")
+                    device.emitter(middle[emitter], "m5")
+        ptap_ring(c, *ring)
+        # ring to ground, level with the lower row where no bus runs
+        c.stack("m1", "m4", ring[0], y_row2 - 0.25, ring[0] + 0.5, y_row2 + 0.25)
+        loop.bus("gnd", y_row2, BUS_WIDTH).reach(ring[0] + 0.5)
+        y = ring[3] + 0.4
+    return y
+
+
+def draw_offset_loop(canvas, kit, x0, y0):
+    """Draws offset_loop with its riser field at x0 and its lowest channel above y0.
+
+    Returns the riser x of every net that leaves the loop and the top of the drawing."""
+
+    # sizes, as in the cell (um); a resistor is drawn as segments whose lengths add up to its own
+    buffer_n = (1.0, 2.0, 2.0, 1.0, 1.0)
+    buffer_p = (2.0, 4.0, 4.0, 2.0, 2.0)
+    buffer_l = 0.45
+    re_w, re_l = 1.0, 387.0
+    swe_w, swe_l, swe_ng = 32.0, 0.5, 4
+    ref_w, ref_l = 10.0, 2.0
+    rref_w, rref_l = 2.0, 193.0
+    tail_w, tail_l = 2.0, 2.0
+    rtail_w, rtail_l = 1.0, 484.0
+    rag_w, rag_l = 1.0, 388.0
+    sink_w, sink_l, sink_ng = 78.0, 2.0, 8
+    rsink_w, rsink_l = 4.0, 49.3
+    steer_n_w, steer_n_l = 10.0, 0.5
+    load_w, load_l = 10.0, 5.0
+    rload_w, rload_l = 1.0, 484.0
+    rc_w, rc_l = 0.5, 1691.0
+    cf_size = 36.5
+    rsource_w, rsource_l = 4.0, 61.0
+    source_w, source_l, source_ng = 40.0, 0.5, 4
+    steer_p_w, steer_p_l = 10.0, 0.45
+    m2_w, m2_l, m2_ng = 320.0, 1.0, 16
+    ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4
+    rl2_w, rl2_l = 4.0, 7.7
+    rz_w, rz_l = 4.0, 5.1
+    miller_size = 57.3
+    reset_w, reset_l = 2.0, 0.45
+    cs_size = 31.5
+
+    # The deck allows 5625 um2 a MIM, so each 20 pF Miller capacitor is four units.
+    miller = {"A": Cap(miller_size, "zp", "c1p"), "B": Cap(miller_size, "zn", "c1n")}
+    rows = [
+        Row([miller[k] for k in "ABBA"]),
+        Row([miller[k] for k in "BAAB"]),
+        Row([Cap(cf_size, "c1p", "load_cm"), Cap(cs_size, "shp", "vcc"), Cap(cs_size, "shn", "vcc"),
+             Cap(cf_size, "c1n", "load_cm")]),
+        "npn",
+        # buffers, tails, switches
+        Row([Mos("n", buffer_n[0], buffer_l, 1, "acq_n", "acq", "gnd"),
+             Mos("n", buffer_n[1], buffer_l, 1, "acq_d", "acq_n", "gnd"),
+             Mos("n", buffer_n[2], buffer_l, 1, "acq_b", "acq_d", "gnd"),
+             Mos("n", buffer_n[3], buffer_l, 1, "en_b", "en", "gnd"),
+             Mos("n", buffer_n[4], buffer_l, 1, "en_d", "en_b", "gnd"),
+             Mos("n", reset_w, reset_l, 1, "zp", "en_b", "c1p"),
+             Mos("n", reset_w, reset_l, 1, "zn", "en_b", "c1n"),
+             Mos("n", ref_w, ref_l, 1, "ib1", "ib1", "sref"),
+             Mos("n", tail_w, tail_l, 1, "e1p", "ib1", "stp"),
+             Mos("n", tail_w, tail_l, 1, "e1n", "ib1", "stn"),
+             Mos("n", swe_w, swe_l, swe_ng, "e1p", "acq_d", "e1n"),
+             Mos("n", steer_n_w, steer_n_l, 1, "e1p", "acq_d", "dtp"),
+             Mos("n", steer_n_w, steer_n_l, 1, "vcc", "acq_b", "dtp"),
+             Mos("n", steer_n_w, steer_n_l, 1, "vcc", "acq_b", "dtn"),
+             Mos("n", steer_n_w, steer_n_l, 1, "e1n", "acq_d", "dtn")], tap="p"),
+        # acquire sinks, stage 2 pair interdigitated in quarters
+        Row([Mos("n", sink_w, sink_l, sink_ng, "dtp", "acq_gate", "satp"),
+             Mos("n", sink_w, sink_l, sink_ng, "dtn", "acq_gate", "satn")]
+            + [Mos("n", m2_w / 2, m2_l, m2_ng, "shp" if k in "AA" else "shn", "c1p" if k == "A" else "c1n", "is2")
+               for k in "ABBA"], tap="p"),
+        # PMOS: buffers, resets, loads, acquire loads, stage 2 loads interdigitated in halves
+        Row([Mos("p", buffer_p[0], buffer_l, 1, "acq_n", "acq", "vcc"),
+             Mos("p", buffer_p[1], buffer_l, 1, "acq_d", "acq_n", "vcc"),
+             Mos("p", buffer_p[2], buffer_l, 1, "acq_b", "acq_d", "vcc"),
+             Mos("p", buffer_p[3], buffer_l, 1, "en_b", "en", "vcc"),
+             Mos("p", buffer_p[4], buffer_l, 1, "en_d", "en_b", "vcc"),
+             Mos("p", reset_w, reset_l, 1, "zp", "en_d", "c1p"),
+             Mos("p", reset_w, reset_l, 1, "zn", "en_d", "c1n"),
+             Mos("p", load_w, load_l, 1, "c1p", "load_gate", "slp"),
+             Mos("p", load_w, load_l, 1, "c1n", "load_gate", "sln"),
+             Mos("p", source_w, source_l, source_ng, "dlp", "load_gate", "salp"),
+             Mos("p", source_w, source_l, source_ng, "dln", "load_gate", "saln"),
+             Mos("p", steer_p_w, steer_p_l, 1, "c1p", "acq_b", "dlp"),
+             Mos("p", steer_p_w, steer_p_l, 1, "gnd", "acq_d", "dlp"),
+             Mos("p", steer_p_w, steer_p_l, 1, "gnd", "acq_d", "dln"),
+             Mos("p", steer_p_w, steer_p_l, 1, "c1n", "acq_b", "dln")]
+            + [Mos("p", ml2_w / 2, ml2_l, ml2_ng, "shp" if k == "A" else "shn", "cm_ctl", "s2p" if k == "A" else "s2n")
+               for k in "ABBA"], tap="n"),
+        # short rppd, each in two segments; R_z pair side by side
+        Row([Resistors([("rppd", rsink_w, rsink_l, 2, "satp", "gnd"), ("rppd", rsink_w, rsink_l, 2, "satn", "gnd"),
+                        ("rppd", rsource_w, rsource_l, 2, "vcc", "salp"), ("rppd", rsource_w, rsource_l, 2, "vcc", "saln"),
+                        ("rppd", rl2_w, rl2_l, 2, "vcc", "s2p"), ("rppd", rl2_w, rl2_l, 2, "vcc", "s2n"),
+                        ("rppd", rz_w, rz_l, 2, "shp", "zp"), ("rppd", rz_w, rz_l, 2, "shn", "zn")],
+                       [0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7])]),
+        # stage-1 tails and loads interleaved, eight segments each
+        Row([Resistors([("rppd", rtail_w, rtail_l, 8, "stp", "gnd"), ("rppd", rtail_w, rtail_l, 8, "stn", "gnd"),
+                        ("rppd", rload_w, rload_l, 8, "vcc", "slp"), ("rppd", rload_w, rload_l, 8, "vcc", "sln")],
+                       [0, 1, 2, 3, 3, 2, 1, 0] * 4)]),
+        # R_E, reference, isolation, collector pair
+        Row([Resistors([("rppd", re_w, re_l, 8, "e1p", "e1n"), ("rppd", rag_w, rag_l, 8, "ib1", "acq_gate"),
+                        ("rppd", rref_w, rref_l, 4, "sref", "gnd")],
+                       [0] * 8 + [1] * 8 + [2] * 4),
+             Resistors([("rhigh", rc_w, rc_l, 28, "c1p", "load_cm"), ("rhigh", rc_w, rc_l, 28, "c1n", "load_cm")],
+                       [0] * 28 + [1] * 28)]),
+    ]
+
+    loop = Loop(canvas, kit, x0, x0 + 52.0)
+    y = y0
+    for row in rows:
+        if row == "npn":
+            y = npn_pairs(loop, y + 1.0, [("DABBAABBAABBAABBAD", "DBAABBAABBAABBAABD"),
+                                          ("DBAABBAABBAABBAABD", "DABBAABBAABBAABBAD")]) + 1.0
+            continue
+        base = snap(y + row.below())
+        row.draw(loop, base)
+        y = snap(base + row.above())
+    return loop, y
+
+
+def draw_core(canvas, kit):
+    """eucos_core: the Gilbert half on the left, the offset loop to its right, away from the LO lines."""
+    c = canvas
+    gilbert = draw_gilbert(canvas, kit, 0.0, 0.0)
+    ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
+    edge = {p[1]: p for p in gilbert}
+    loop, top = draw_offset_loop(canvas, kit, 125.0, 6.0)
+
+    # joins to the Gilbert half, along the bottom of the loop
+    # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
+    joins = {"shp": (edge["shp"][2], edge["shp"][3], edge["shp"][5], 119.0, 1.0),
+             "shn": (edge["shn"][2], edge["shn"][3], edge["shn"][5], 120.2, 2.2),
+             "vcc": (95.0, 147.0, 151.0, 121.4, 3.4)}
+    for net, (x1, y1, y2, x, y_join) in joins.items():
+        c.box("m4", x1, y1, x + 0.25, y2)
+        c.box("m3", x - 0.25, y_join - 0.25, x + 0.25, (y1 + y2) / 2 + 0.25)
+        c.cuts("v3", x - 0.25, (y1 + y2) / 2 - 0.17, x + 0.25, (y1 + y2) / 2 + 0.17, 0.19, 0.22)
+        loop.bus(net, y_join).reach(x - 0.25)
+        c.cuts("v3", x - 0.25, y_join - 0.25, x + 0.25, y_join + 0.25, 0.19, 0.22)
+    # ground from the bottom plate of the lower b2 capacitor
+    c.box("m5", 109.0, 4.35, 122.6, 4.85)
+    c.stack("m4", "m5", 122.1, 4.35, 122.6, 4.85)
+    loop.bus("gnd", 4.6).reach(122.1)
+
+    outside = ["sensep", "sensen", "acq", "en", "cm_ctl", "ib1", "is2", "c1p", "c1n", "e1p", "e1n", "load_cm", "load_gate"]
+    for net in outside:
+        loop.extend(net, top + 1.0)
+    order = list(outside)
+    for net, buses in loop.buses.items():
+        if net not in order and len(buses) > 1:
+            order.append(net)
+    xs = loop.risers(order)
+    for net in outside:
+        ports.append(("m3", net, xs[net] - 0.25, top, xs[net] + 0.25, top + 1.25))
+    return ports
+
+
 def main():
-    output = globals().get("output", "build/gds/gilbert.gds")
+    output = globals().get("output", "build/gds/eucos_core.gds")
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     kit = Kit(layout)
-    top = layout.create_cell("gilbert")
+    name = os.path.splitext(os.path.basename(output))[0]
+    top = layout.create_cell(name)
     canvas = Canvas(layout, top)
 
-    ports = draw_gilbert(canvas, kit, 0.0, 0.0)
-    for layer, name, x1, y1, x2, y2 in ports:
-        canvas.label(layer, name, x1, y1, x2, y2)
+    if name == "gilbert":
+        ports = draw_gilbert(canvas, kit, 0.0, 0.0)
+    else:
+        ports = draw_core(canvas, kit)
+    for layer, net, x1, y1, x2, y2 in ports:
+        canvas.label(layer, net, x1, y1, x2, y2)
 
     os.makedirs(os.path.dirname(output), exist_ok=True)
     layout.write(output)
