@@ -503,14 +503,14 @@ BUS_WIDTH = 0.5
 BUS_PITCH = 1.2
 RISER_PITCH = 1.2
 PART_GAP = 1.2
+FIELD_WIDTH = 52.0
 
 
 class Loop:
-    def __init__(self, canvas, kit, x_field, x_parts):
+    def __init__(self, canvas, kit, x_field):
         self.canvas = canvas
         self.kit = kit
         self.x_field = x_field
-        self.x_parts = x_parts
         self.buses = {}
         self.ends = {}
 
@@ -754,9 +754,8 @@ class Row:
     def above(self):
         return len(self.up) * BUS_PITCH + 0.6 + self.y_high
 
-    def draw(self, loop, y):
+    def draw(self, loop, x, y):
         c = loop.canvas
-        x = loop.x_parts
         for part, dx in zip(self.parts, self.offsets):
             part.draw(c, loop.kit, x + dx, y)
         if self.tap:
@@ -779,11 +778,11 @@ class Row:
             c.box("nwell", x - 1.0, y - 4.0, x + length + 1.0, y + self.y_high + 0.3)
 
 
-def npn_pairs(loop, y0, patterns):
+def npn_pairs(loop, x0, y0, patterns):
     """Stage-1 input array: two pairs of rows, each pair like the Gilbert input pair, in one grid."""
     c = loop.canvas
     kit = loop.kit
-    columns = [loop.x_parts + 5.35 + i * NPN_PITCH for i in range(len(patterns[0][0]))]
+    columns = [x0 + 5.35 + i * NPN_PITCH for i in range(len(patterns[0][0]))]
     side = {"A": ("c1p", "sensep", "e1p"), "B": ("c1n", "sensen", "e1n")}
     y = y0
     for upper, lower in patterns:
@@ -817,10 +816,10 @@ def npn_pairs(loop, y0, patterns):
     return y
 
 
-def draw_offset_loop(canvas, kit, x0, y0):
-    """Draws offset_loop with its riser field at x0 and its lowest channel above y0.
+def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
+    """Draws offset_loop: devices right of the riser field at x_field, capacitors in a column left of it.
 
-    Returns the riser x of every net that leaves the loop and the top of the drawing."""
+    Returns the loop, whose risers are drawn last, and the top of the drawing."""
 
     # sizes, as in the cell (um); a resistor is drawn as segments whose lengths add up to its own
     buffer_n = (1.0, 2.0, 2.0, 1.0, 1.0)
@@ -853,11 +852,13 @@ def draw_offset_loop(canvas, kit, x0, y0):
 
     # The deck allows 5625 um2 a MIM, so each 20 pF Miller capacitor is four units.
     miller = {"A": Cap(miller_size, "zp", "c1p"), "B": Cap(miller_size, "zn", "c1n")}
-    rows = [
+    caps = [
         Row([miller[k] for k in "ABBA"]),
         Row([miller[k] for k in "BAAB"]),
         Row([Cap(cf_size, "c1p", "load_cm"), Cap(cs_size, "shp", "vcc"), Cap(cs_size, "shn", "vcc"),
              Cap(cf_size, "c1n", "load_cm")]),
+    ]
+    rows = [
         "npn",
         # buffers, tails, switches
         Row([Mos("n", buffer_n[0], buffer_l, 1, "acq_n", "acq", "gnd"),
@@ -916,26 +917,33 @@ def draw_offset_loop(canvas, kit, x0, y0):
                        [0] * 28 + [1] * 28)]),
     ]
 
-    loop = Loop(canvas, kit, x0, x0 + 52.0)
-    y = y0
+    loop = Loop(canvas, kit, x_field)
+    x_rows = x_field + FIELD_WIDTH
+    y = y_rows
     for row in rows:
         if row == "npn":
-            y = npn_pairs(loop, y + 1.0, [("DABBAABBAABBAABBAD", "DBAABBAABBAABBAABD"),
-                                          ("DBAABBAABBAABBAABD", "DABBAABBAABBAABBAD")]) + 1.0
+            y = npn_pairs(loop, x_rows, y + 1.0, [("DABBAABBAABBAABBAD", "DBAABBAABBAABBAABD"),
+                                                  ("DBAABBAABBAABBAABD", "DABBAABBAABBAABBAD")]) + 1.0
             continue
         base = snap(y + row.below())
-        row.draw(loop, base)
+        row.draw(loop, x_rows, base)
         y = snap(base + row.above())
-    return loop, y
+    top = y
+    y = y_caps
+    for row in caps:
+        base = snap(y + row.below())
+        row.draw(loop, x_caps, base)
+        y = snap(base + row.above())
+    return loop, max(top, y)
 
 
 def draw_core(canvas, kit):
-    """eucos_core: the Gilbert half on the left, the offset loop to its right, away from the LO lines."""
+    """eucos_core: the Gilbert half at the lower left, the offset loop to its right and its capacitors above it."""
     c = canvas
     gilbert = draw_gilbert(canvas, kit, 0.0, 0.0)
     ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
     edge = {p[1]: p for p in gilbert}
-    loop, top = draw_offset_loop(canvas, kit, 125.0, 6.0)
+    loop, top = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0)
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
@@ -960,6 +968,8 @@ def draw_core(canvas, kit):
     for net, buses in loop.buses.items():
         if net not in order and len(buses) > 1:
             order.append(net)
+    if len(order) * RISER_PITCH > FIELD_WIDTH - 2.0:
+        raise ValueError(f"{len(order)} risers do not fit in the field")
     xs = loop.risers(order)
     for net in outside:
         ports.append(("m3", net, xs[net] - 0.25, top, xs[net] + 0.25, top + 1.25))

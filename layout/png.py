@@ -1,5 +1,5 @@
 # Picture of the drawn core for the documents.
-# Run as: klayout -zz -rd gds=build/gds/gilbert.gds -rd png=doc/plots/layout_gilbert.png -r layout/png.py
+# Run as: klayout -zz -rd gds=build/gds/eucos_core.gds -rd png=doc/plots/layout_core.png -r layout/png.py
 
 import pya
 
