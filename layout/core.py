@@ -637,47 +637,43 @@ class Resistors:
         kind, w, l, segments, a, b = self.entries[index]
         return snap(l / segments)
 
-    def pins(self):
-        pins = []
+    def ends(self):
+        """(net, segment, at the top) for both ends of every resistor."""
+        ends = []
         for index, (kind, w, l, segments, a, b) in enumerate(self.entries):
             positions = [k for k, i in enumerate(self.order) if i == index]
-            length = self.segment_length(index)
-            first, last = positions[0], positions[-1]
-            pins.append((a, self.center(first), length + 0.28, True))
-            if segments % 2 == 0:
-                pins.append((b, self.center(last), length + 0.28, True))
-            else:
-                pins.append((b, self.center(last), -0.28, False))
-        return pins
+            ends.append((a, positions[0], True))
+            ends.append((b, positions[-1], segments % 2 == 0))
+        return ends
+
+    def head(self, k, upper):
+        return self.segment_length(self.order[k]) + 0.28 if upper else -0.28
+
+    def pins(self):
+        return [(net, self.center(k), self.head(k, upper), upper) for net, k, upper in self.ends()]
 
     def draw(self, c, kit, x, y):
         for k, index in enumerate(self.order):
             kind, w, l, segments, a, b = self.entries[index]
             length = self.segment_length(index)
-            cell = kit.pcell(kind, w=f"{w:g}u", l=f"{length:g}u", b=0)
-            sx = x + self.xs[k]
-            c.place(cell, sx, y)
-        for index, (kind, w, l, segments, a, b) in enumerate(self.entries):
-            positions = [k for k, i in enumerate(self.order) if i == index]
-            length = self.segment_length(index)
-            for k in (positions[0], positions[-1]):
-                cx = x + self.center(k)
-                heads = [y + length + 0.28] if k == positions[0] or segments % 2 == 0 else []
-                if k == positions[-1] and segments % 2 == 1:
-                    heads = [y - 0.28]
-                if k == positions[0] and k == positions[-1]:
-                    heads = [y + length + 0.28, y - 0.28]
-                for hy in heads:
-                    c.box("m1", cx - w / 2 + 0.02, hy - 0.15, cx + w / 2 - 0.02, hy + 0.15)
-                    c.cuts("v1", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
-                    c.box("m2", cx - max(w / 2, 0.25), hy - 0.22, cx + max(w / 2, 0.25), hy + 0.22)
-                    c.cuts("v2", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
-                    c.box("m3", cx - max(w / 2, 0.25), hy - 0.22, cx + max(w / 2, 0.25), hy + 0.22)
+            c.place(kit.pcell(kind, w=f"{w:g}u", l=f"{length:g}u", b=0), x + self.xs[k], y)
+
+        # ends up to Metal3
+        for net, k, upper in self.ends():
+            w = self.entries[self.order[k]][1]
+            cx = x + self.center(k)
+            hy = y + self.head(k, upper)
+            half = max(w / 2, 0.25)
+            c.box("m1", cx - w / 2 + 0.02, hy - 0.15, cx + w / 2 - 0.02, hy + 0.15)
+            c.cuts("v1", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
+            c.box("m2", cx - half, hy - 0.22, cx + half, hy + 0.22)
+            c.cuts("v2", cx - w / 2 + 0.1, hy - 0.1, cx + w / 2 - 0.1, hy + 0.1, 0.19, 0.22)
+            c.box("m3", cx - half, hy - 0.22, cx + half, hy + 0.22)
+
+        # jumpers
         for jumper in self.jumpers:
             upper, k1, k2 = jumper
-            index = self.order[k1]
-            length = self.segment_length(index)
-            head = y + length + 0.28 if upper else y - 0.28
+            head = y + self.head(k1, upper)
             sign = 1 if upper else -1
             level = head + sign * (0.8 + 0.6 * self.levels[jumper])
             x1, x2 = x + self.center(k1), x + self.center(k2)
@@ -821,7 +817,9 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
 
     Returns the loop, whose risers are drawn last, and the top of the drawing."""
 
-    # sizes, as in the cell (um); a resistor is drawn as segments whose lengths add up to its own
+    # sizes, as in the cell (um)
+    # A resistor is drawn as segments whose lengths add up to its own. Wide MOS are cut into fingers
+    # of 10 um or less, so some finger counts here differ from the cell's ng, which LVS does not compare.
     buffer_n = (1.0, 2.0, 2.0, 1.0, 1.0)
     buffer_p = (2.0, 4.0, 4.0, 2.0, 2.0)
     buffer_l = 0.45
@@ -832,7 +830,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
     tail_w, tail_l = 2.0, 2.0
     rtail_w, rtail_l = 1.0, 484.0
     rag_w, rag_l = 1.0, 388.0
-    sink_w, sink_l, sink_ng = 78.0, 2.0, 8
+    sink_w, sink_l, sink_ng = 78.0, 2.0, 8  # ng=6 in the cell
     rsink_w, rsink_l = 4.0, 49.3
     steer_n_w, steer_n_l = 10.0, 0.5
     load_w, load_l = 10.0, 5.0
@@ -840,18 +838,18 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
     rc_w, rc_l = 0.5, 1691.0
     cf_size = 36.5
     rsource_w, rsource_l = 4.0, 61.0
-    source_w, source_l, source_ng = 40.0, 0.5, 4
+    source_w, source_l, source_ng = 40.0, 0.5, 4  # ng=2 in the cell
     steer_p_w, steer_p_l = 10.0, 0.45
-    m2_w, m2_l, m2_ng = 320.0, 1.0, 16
-    ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4
+    m2_w, m2_l, m2_ng = 320.0, 1.0, 16  # each half of a side
+    ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4  # each half of a side
     rl2_w, rl2_l = 4.0, 7.7
     rz_w, rz_l = 4.0, 5.1
-    miller_size = 57.3
+    miller_w = 114.6
     reset_w, reset_l = 2.0, 0.45
     cs_size = 31.5
 
-    # The deck allows 5625 um2 a MIM, so each 20 pF Miller capacitor is four units.
-    miller = {"A": Cap(miller_size, "zp", "c1p"), "B": Cap(miller_size, "zn", "c1n")}
+    # The deck allows 5625 um2 a MIM, so each Miller capacitor is four units of half its side.
+    miller = {"A": Cap(miller_w / 2, "zp", "c1p"), "B": Cap(miller_w / 2, "zn", "c1n")}
     caps = [
         Row([miller[k] for k in "ABBA"]),
         Row([miller[k] for k in "BAAB"]),
@@ -879,7 +877,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
         # acquire sinks, stage 2 pair interdigitated in quarters
         Row([Mos("n", sink_w, sink_l, sink_ng, "dtp", "acq_gate", "satp"),
              Mos("n", sink_w, sink_l, sink_ng, "dtn", "acq_gate", "satn")]
-            + [Mos("n", m2_w / 2, m2_l, m2_ng, "shp" if k in "AA" else "shn", "c1p" if k == "A" else "c1n", "is2")
+            + [Mos("n", m2_w / 2, m2_l, m2_ng, "shp" if k == "A" else "shn", "c1p" if k == "A" else "c1n", "is2")
                for k in "ABBA"], tap="p"),
         # PMOS: buffers, resets, loads, acquire loads, stage 2 loads interdigitated in halves
         Row([Mos("p", buffer_p[0], buffer_l, 1, "acq_n", "acq", "vcc"),
@@ -909,12 +907,12 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
         Row([Resistors([("rppd", rtail_w, rtail_l, 8, "stp", "gnd"), ("rppd", rtail_w, rtail_l, 8, "stn", "gnd"),
                         ("rppd", rload_w, rload_l, 8, "vcc", "slp"), ("rppd", rload_w, rload_l, 8, "vcc", "sln")],
                        [0, 1, 2, 3, 3, 2, 1, 0] * 4)]),
-        # R_E, reference, isolation, collector pair
+        # R_E, reference, isolation, collector pair interleaved
         Row([Resistors([("rppd", re_w, re_l, 8, "e1p", "e1n"), ("rppd", rag_w, rag_l, 8, "ib1", "acq_gate"),
                         ("rppd", rref_w, rref_l, 4, "sref", "gnd")],
                        [0] * 8 + [1] * 8 + [2] * 4),
              Resistors([("rhigh", rc_w, rc_l, 28, "c1p", "load_cm"), ("rhigh", rc_w, rc_l, 28, "c1n", "load_cm")],
-                       [0] * 28 + [1] * 28)]),
+                       [0, 1, 1, 0] * 14)]),
     ]
 
     loop = Loop(canvas, kit, x_field)
