@@ -29,7 +29,7 @@ plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
 
-# drawn core from the script, the Gilbert half for now
+# drawn core from the script (given output=.../gilbert.gds, the script draws the Gilbert half alone)
 layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds/eucos_core.gds -r layout/core.py

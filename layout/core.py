@@ -109,13 +109,14 @@ class Kit:
 
 
 class Bus:
-    """A horizontal Metal4 line that vertical stubs land on."""
+    """A horizontal Metal4 line (or Metal2, under Metal3 stubs only) that vertical stubs land on."""
 
-    def __init__(self, canvas, net, y, width):
+    def __init__(self, canvas, net, y, width, metal="m4"):
         self.canvas = canvas
         self.net = net
         self.y = y
         self.width = width
+        self.metal = metal
         self.x_min = None
         self.x_max = None
 
@@ -127,13 +128,18 @@ class Bus:
         """Vertical stub on Metal3 (from below) or Metal5 (from above), from from_y onto this bus."""
         far = self.y + self.width / 2 if from_y < self.y else self.y - self.width / 2
         self.canvas.box(metal, x - half, from_y, x + half, far)
-        self.canvas.cuts("v3" if metal == "m3" else "v4", x - half, self.y - self.width / 2 + 0.005,
+        self.canvas.cuts(self.cut(metal), x - half, self.y - self.width / 2 + 0.005,
                          x + half, self.y + self.width / 2 - 0.005, 0.19, 0.22)
         self.reach(x - half - 0.3)
         self.reach(x + half + 0.3)
 
+    def cut(self, metal):
+        if metal == "m3":
+            return "v2" if self.metal == "m2" else "v3"
+        return "v4"
+
     def draw(self):
-        self.canvas.box("m4", self.x_min, self.y - self.width / 2, self.x_max, self.y + self.width / 2)
+        self.canvas.box(self.metal, self.x_min, self.y - self.width / 2, self.x_max, self.y + self.width / 2)
 
 
 def ptap_ring(canvas, x1, y1, x2, y2, width=0.5):
@@ -498,7 +504,8 @@ def shunt_pmos(c, kit, x, y, mirror, drain_bus, source_pad):
 
 # offset loop, drawn in rows
 # Every device pin rises on Metal3 into the channel above or below its row, where each net has one
-# Metal4 bus. A net that lives in more than one place gets a Metal3 riser in the field on the left.
+# Metal4 bus. A net that lives in more than one place, or leaves the loop, gets a Metal3 riser in the
+# field between the capacitors and the devices.
 BUS_WIDTH = 0.5
 BUS_PITCH = 1.2
 RISER_PITCH = 1.2
@@ -514,8 +521,8 @@ class Loop:
         self.buses = {}
         self.ends = {}
 
-    def bus(self, net, y, width=BUS_WIDTH):
-        bus = Bus(self.canvas, net, snap(y), width)
+    def bus(self, net, y, width=BUS_WIDTH, metal="m4"):
+        bus = Bus(self.canvas, net, snap(y), width, metal)
         self.buses.setdefault(net, []).append(bus)
         return bus
 
@@ -535,7 +542,7 @@ class Loop:
             for bus in self.buses.get(net, []):
                 bus.reach(x - 0.55)
                 bus.reach(x + 0.55)
-                c.cuts("v3", x - 0.25, bus.y - 0.25, x + 0.25, bus.y + 0.25, 0.19, 0.22)
+                c.cuts(bus.cut("m3"), x - 0.25, bus.y - 0.25, x + 0.25, bus.y + 0.25, 0.19, 0.22)
         for buses in self.buses.values():
             for bus in buses:
                 bus.draw()
@@ -714,9 +721,10 @@ class Cap:
 class Row:
     """Parts left to right on one base line, with a channel of buses above and below."""
 
-    def __init__(self, parts, tap=None):
+    def __init__(self, parts, tap=None, metal="m4"):
         self.parts = parts
         self.tap = tap
+        self.metal = metal
         self.offsets = []
         x = 2.5 if tap else 0.0
         for part in parts:
@@ -758,9 +766,9 @@ class Row:
             self.draw_tap(c, loop.kit, x, y)
         buses = {}
         for k, net in enumerate(self.up):
-            buses[(net, True)] = loop.bus(net, y + self.y_high + 0.6 + k * BUS_PITCH + BUS_WIDTH / 2)
+            buses[(net, True)] = loop.bus(net, y + self.y_high + 0.6 + k * BUS_PITCH + BUS_WIDTH / 2, metal=self.metal)
         for k, net in enumerate(self.down):
-            buses[(net, False)] = loop.bus(net, y + self.y_low - 0.6 - k * BUS_PITCH - BUS_WIDTH / 2)
+            buses[(net, False)] = loop.bus(net, y + self.y_low - 0.6 - k * BUS_PITCH - BUS_WIDTH / 2, metal=self.metal)
         for net, px, py, up in self.pins:
             buses[(net, up)].land("m3", x + px, y + py + (-0.15 if up else 0.15))
 
@@ -849,12 +857,13 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
     cs_size = 31.5
 
     # The deck allows 5625 um2 a MIM, so each Miller capacitor is four units of half its side.
+    # The capacitor buses are on Metal2, so that in the field they never meet the device buses.
     miller = {"A": Cap(miller_w / 2, "zp", "c1p"), "B": Cap(miller_w / 2, "zn", "c1n")}
     caps = [
-        Row([miller[k] for k in "ABBA"]),
-        Row([miller[k] for k in "BAAB"]),
+        Row([miller[k] for k in "ABBA"], metal="m2"),
+        Row([miller[k] for k in "BAAB"], metal="m2"),
         Row([Cap(cf_size, "c1p", "load_cm"), Cap(cs_size, "shp", "vcc"), Cap(cs_size, "shn", "vcc"),
-             Cap(cf_size, "c1n", "load_cm")]),
+             Cap(cf_size, "c1n", "load_cm")], metal="m2"),
     ]
     rows = [
         "npn",
