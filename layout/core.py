@@ -530,19 +530,24 @@ class Loop:
         """Carries a net's riser to y, for a port or a join."""
         self.ends.setdefault(net, []).append(y)
 
-    def risers(self, order):
-        """Draws one riser for each net in order, joins its buses and returns their x."""
+    def risers(self, order, widths):
+        """Draws one riser for each net in order (0.5 um wide unless widths says), joins its buses and returns their x."""
         c = self.canvas
         xs = {}
-        for k, net in enumerate(order):
-            x = self.x_field + 0.5 + k * RISER_PITCH
+        x = self.x_field
+        for net in order:
+            half = widths.get(net, 0.5) / 2
+            x += half
             xs[net] = x
             ys = [bus.y for bus in self.buses.get(net, [])] + self.ends.get(net, [])
-            c.box("m3", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+            c.box("m3", x - half, min(ys) - 0.25, x + half, max(ys) + 0.25)
             for bus in self.buses.get(net, []):
-                bus.reach(x - 0.55)
-                bus.reach(x + 0.55)
-                c.cuts(bus.cut("m3"), x - 0.25, bus.y - 0.25, x + 0.25, bus.y + 0.25, 0.19, 0.22)
+                bus.reach(x - half - 0.3)
+                bus.reach(x + half + 0.3)
+                c.cuts(bus.cut("m3"), x - half, bus.y - 0.25, x + half, bus.y + 0.25, 0.19, 0.22)
+            x += half + RISER_PITCH - 0.5
+        if x > self.x_field + FIELD_WIDTH - 1.0:
+            raise ValueError(f"{len(order)} risers do not fit in the field")
         for buses in self.buses.values():
             for bus in buses:
                 bus.draw()
@@ -954,19 +959,20 @@ def draw_core(canvas, kit):
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
-    joins = {"shp": (edge["shp"][2], edge["shp"][3], edge["shp"][5], 119.0, 1.0),
-             "shn": (edge["shn"][2], edge["shn"][3], edge["shn"][5], 120.2, 2.2),
-             "vcc": (95.0, 147.0, 151.0, 121.4, 3.4)}
-    for net, (x1, y1, y2, x, y_join) in joins.items():
-        c.box("m4", x1, y1, x + 0.25, y2)
-        c.box("m3", x - 0.25, y_join - 0.25, x + 0.25, (y1 + y2) / 2 + 0.25)
-        c.cuts("v3", x - 0.25, (y1 + y2) / 2 - 0.17, x + 0.25, (y1 + y2) / 2 + 0.17, 0.19, 0.22)
-        loop.bus(net, y_join).reach(x - 0.25)
-        c.cuts("v3", x - 0.25, y_join - 0.25, x + 0.25, y_join + 0.25, 0.19, 0.22)
+    joins = {"shp": (edge["shp"][2], edge["shp"][3], edge["shp"][5], 119.0, 1.0, 0.5),
+             "shn": (edge["shn"][2], edge["shn"][3], edge["shn"][5], 120.2, 2.0, 0.5),
+             "vcc": (95.0, 147.0, 151.0, 121.4, 3.3, 1.0)}
+    for net, (x1, y1, y2, x, y_join, width) in joins.items():
+        half = width / 2
+        c.box("m4", x1, y1, x + half, y2)
+        c.box("m3", x - half, y_join - half, x + half, (y1 + y2) / 2 + 0.25)
+        c.cuts("v3", x - half, (y1 + y2) / 2 - 0.17, x + half, (y1 + y2) / 2 + 0.17, 0.19, 0.22)
+        loop.bus(net, y_join, width).reach(x - half)
+        c.cuts("v3", x - half, y_join - half, x + half, y_join + half, 0.19, 0.22)
     # ground from the bottom plate of the lower b2 capacitor
-    c.box("m5", 109.0, 4.35, 122.6, 4.85)
-    c.stack("m4", "m5", 122.1, 4.35, 122.6, 4.85)
-    loop.bus("gnd", 4.6).reach(122.1)
+    c.box("m5", 109.0, 4.4, 123.1, 5.4)
+    c.stack("m4", "m5", 122.1, 4.4, 123.1, 5.4)
+    loop.bus("gnd", 4.9, 1.0).reach(122.1)
 
     outside = ["sensep", "sensen", "acq", "en", "cm_ctl", "ib1", "is2", "c1p", "c1n", "e1p", "e1n", "load_cm", "load_gate"]
     for net in outside:
@@ -975,9 +981,7 @@ def draw_core(canvas, kit):
     for net, buses in loop.buses.items():
         if net not in order and len(buses) > 1:
             order.append(net)
-    if len(order) * RISER_PITCH > FIELD_WIDTH - 2.0:
-        raise ValueError(f"{len(order)} risers do not fit in the field")
-    xs = loop.risers(order)
+    xs = loop.risers(order, {"vcc": 2.0, "gnd": 2.0})
     for net in outside:
         ports.append(("m3", net, xs[net] - 0.25, top, xs[net] + 0.25, top + 1.25))
     return ports
