@@ -519,29 +519,28 @@ class Loop:
         self.kit = kit
         self.x_field = x_field
         self.buses = {}
-        self.ends = {}
 
     def bus(self, net, y, width=BUS_WIDTH, metal="m4"):
         bus = Bus(self.canvas, net, snap(y), width, metal)
         self.buses.setdefault(net, []).append(bus)
         return bus
 
-    def extend(self, net, y):
-        """Carries a net's riser to y, for a port or a join."""
-        self.ends.setdefault(net, []).append(y)
-
     def risers(self, order, widths):
-        """Draws one riser for each net in order (0.5 um wide unless widths says), joins its buses and returns their x."""
+        """Draws one riser for each net in order (0.5 um wide unless widths says), joins its buses.
+
+        Returns the x and the lower end of every riser."""
         c = self.canvas
         xs = {}
+        ends = {}
         x = self.x_field
         for net in order:
             half = widths.get(net, 0.5) / 2
             x += half
             xs[net] = x
-            ys = [bus.y for bus in self.buses.get(net, [])] + self.ends.get(net, [])
+            ys = [bus.y for bus in self.buses[net]]
+            ends[net] = min(ys)
             c.box("m3", x - half, min(ys) - 0.25, x + half, max(ys) + 0.25)
-            for bus in self.buses.get(net, []):
+            for bus in self.buses[net]:
                 bus.reach(x - half - 0.3)
                 bus.reach(x + half + 0.3)
                 c.cuts(bus.cut("m3"), x - half, bus.y - 0.25, x + half, bus.y + 0.25, 0.19, 0.22)
@@ -551,7 +550,7 @@ class Loop:
         for buses in self.buses.values():
             for bus in buses:
                 bus.draw()
-        return xs
+        return xs, ends
 
 
 class Mos:
@@ -828,7 +827,7 @@ def npn_pairs(loop, x0, y0, patterns):
 def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
     """Draws offset_loop: devices right of the riser field at x_field, capacitors in a column left of it.
 
-    Returns the loop, whose risers are drawn last, and the top of the drawing."""
+    Returns the loop, whose risers are drawn last."""
 
     # sizes, as in the cell (um)
     # A resistor is drawn as segments whose lengths add up to its own. Wide MOS are cut into fingers
@@ -940,13 +939,12 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
         base = snap(y + row.below())
         row.draw(loop, x_rows, base)
         y = snap(base + row.above())
-    top = y
     y = y_caps
     for row in caps:
         base = snap(y + row.below())
         row.draw(loop, x_caps, base)
         y = snap(base + row.above())
-    return loop, max(top, y)
+    return loop
 
 
 def draw_core(canvas, kit):
@@ -955,7 +953,7 @@ def draw_core(canvas, kit):
     gilbert = draw_gilbert(canvas, kit, 0.0, 0.0)
     ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
     edge = {p[1]: p for p in gilbert}
-    loop, top = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0)
+    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0)
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
@@ -974,16 +972,16 @@ def draw_core(canvas, kit):
     c.stack("m4", "m5", 122.1, 4.4, 123.1, 5.4)
     loop.bus("gnd", 4.9, 1.0).reach(122.1)
 
+    # Each port of the loop is labelled at the lower end of its riser, which keeps the sense
+    # lines short: they run up from the stage-1 array at the bottom of the loop.
     outside = ["sensep", "sensen", "acq", "en", "cm_ctl", "ib1", "is2", "c1p", "c1n", "e1p", "e1n", "load_cm", "load_gate"]
-    for net in outside:
-        loop.extend(net, top + 1.0)
     order = list(outside)
     for net, buses in loop.buses.items():
         if net not in order and len(buses) > 1:
             order.append(net)
-    xs = loop.risers(order, {"vcc": 2.0, "gnd": 2.0})
+    xs, ends = loop.risers(order, {"vcc": 2.0, "gnd": 2.0})
     for net in outside:
-        ports.append(("m3", net, xs[net] - 0.25, top, xs[net] + 0.25, top + 1.25))
+        ports.append(("m3", net, xs[net] - 0.25, ends[net] - 0.25, xs[net] + 0.25, ends[net] + 0.25))
     return ports
 
 
