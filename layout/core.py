@@ -824,8 +824,10 @@ def npn_pairs(loop, x0, y0, patterns):
     return y
 
 
-def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
-    """Draws offset_loop: devices right of the riser field at x_field, capacitors in a column left of it.
+def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_small):
+    """Draws offset_loop: devices right of the riser field at x_field, capacitors left of it.
+
+    The Miller capacitors start at (x_caps, y_caps), the smaller ones at (x_small, y_small).
 
     Returns the loop, whose risers are drawn last."""
 
@@ -866,8 +868,10 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
     caps = [
         Row([miller[k] for k in "ABBA"], metal="m2"),
         Row([miller[k] for k in "BAAB"], metal="m2"),
-        Row([Cap(cf_size, "c1p", "load_cm"), Cap(cs_size, "shp", "vcc"), Cap(cs_size, "shn", "vcc"),
-             Cap(cf_size, "c1n", "load_cm")], metal="m2"),
+    ]
+    small_caps = [
+        Row([Cap(cf_size, "c1p", "load_cm"), Cap(cf_size, "c1n", "load_cm")], metal="m2"),
+        Row([Cap(cs_size, "shp", "vcc"), Cap(cs_size, "shn", "vcc")], metal="m2"),
     ]
     rows = [
         "npn",
@@ -910,20 +914,19 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
              Mos("p", steer_p_w, steer_p_l, 1, "c1n", "acq_b", "dln")]
             + [Mos("p", ml2_w / 2, ml2_l, ml2_ng, "shp" if k == "A" else "shn", "cm_ctl", "s2p" if k == "A" else "s2n")
                for k in "ABBA"], tap="n"),
-        # short rppd, each in two segments; R_z pair side by side
+        # short rppd, each in two segments, the R_z pair side by side; R_E, reference, isolation
         Row([Resistors([("rppd", rsink_w, rsink_l, 2, "satp", "gnd"), ("rppd", rsink_w, rsink_l, 2, "satn", "gnd"),
                         ("rppd", rsource_w, rsource_l, 2, "vcc", "salp"), ("rppd", rsource_w, rsource_l, 2, "vcc", "saln"),
                         ("rppd", rl2_w, rl2_l, 2, "vcc", "s2p"), ("rppd", rl2_w, rl2_l, 2, "vcc", "s2n"),
                         ("rppd", rz_w, rz_l, 2, "shp", "zp"), ("rppd", rz_w, rz_l, 2, "shn", "zn")],
-                       [0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7])]),
-        # stage-1 tails and loads interleaved, eight segments each
+                       [0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7]),
+             Resistors([("rppd", re_w, re_l, 8, "e1p", "e1n"), ("rppd", rag_w, rag_l, 8, "ib1", "acq_gate"),
+                        ("rppd", rref_w, rref_l, 4, "sref", "gnd")],
+                       [0] * 8 + [1] * 8 + [2] * 4)]),
+        # stage-1 tails and loads interleaved, eight segments each; collector pair interleaved
         Row([Resistors([("rppd", rtail_w, rtail_l, 8, "stp", "gnd"), ("rppd", rtail_w, rtail_l, 8, "stn", "gnd"),
                         ("rppd", rload_w, rload_l, 8, "vcc", "slp"), ("rppd", rload_w, rload_l, 8, "vcc", "sln")],
-                       [0, 1, 2, 3, 3, 2, 1, 0] * 4)]),
-        # R_E, reference, isolation, collector pair interleaved
-        Row([Resistors([("rppd", re_w, re_l, 8, "e1p", "e1n"), ("rppd", rag_w, rag_l, 8, "ib1", "acq_gate"),
-                        ("rppd", rref_w, rref_l, 4, "sref", "gnd")],
-                       [0] * 8 + [1] * 8 + [2] * 4),
+                       [0, 1, 2, 3, 3, 2, 1, 0] * 4),
              Resistors([("rhigh", rc_w, rc_l, 28, "c1p", "load_cm"), ("rhigh", rc_w, rc_l, 28, "c1n", "load_cm")],
                        [0, 1, 1, 0] * 14)]),
     ]
@@ -939,21 +942,21 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps):
         base = snap(y + row.below())
         row.draw(loop, x_rows, base)
         y = snap(base + row.above())
-    y = y_caps
-    for row in caps:
-        base = snap(y + row.below())
-        row.draw(loop, x_caps, base)
-        y = snap(base + row.above())
+    for x, y, stack in [(x_caps, y_caps, caps), (x_small, y_small, small_caps)]:
+        for row in stack:
+            base = snap(y + row.below())
+            row.draw(loop, x, base)
+            y = snap(base + row.above())
     return loop
 
 
 def draw_core(canvas, kit):
-    """eucos_core: the Gilbert half at the lower left, the offset loop to its right and its capacitors above it."""
+    """eucos_core: the Gilbert half at the lower left, the offset loop to its right, the Miller capacitors above it."""
     c = canvas
     gilbert = draw_gilbert(canvas, kit, 0.0, 0.0)
     ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
     edge = {p[1]: p for p in gilbert}
-    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0)
+    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0, 124.0, 6.0)
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
