@@ -854,8 +854,8 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
     rsource_w, rsource_l = 4.0, 61.0
     source_w, source_l, source_ng = 40.0, 0.5, 4  # ng=2 in the cell
     steer_p_w, steer_p_l = 10.0, 0.45
-    m2_w, m2_l, m2_ng = 320.0, 1.0, 16  # each half of a side
-    ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4  # each half of a side
+    m2_w, m2_l, m2_ng = 320.0, 1.0, 16  # ng of each half of a side
+    ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4  # ng of each half of a side
     rl2_w, rl2_l = 4.0, 7.7
     rz_w, rz_l = 4.0, 5.1
     miller_w = 114.6
@@ -896,7 +896,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
              Mos("n", sink_w, sink_l, sink_ng, "dtn", "acq_gate", "satn")]
             + [Mos("n", m2_w / 2, m2_l, m2_ng, "shp" if k == "A" else "shn", "c1p" if k == "A" else "c1n", "is2")
                for k in "ABBA"], tap="p"),
-        # PMOS: buffers, resets, loads, acquire loads, stage 2 loads interdigitated in halves
+        # PMOS buffers, resets, loads, acquire loads, stage 2 loads interdigitated in halves
         Row([Mos("p", buffer_p[0], buffer_l, 1, "acq_n", "acq", "vcc"),
              Mos("p", buffer_p[1], buffer_l, 1, "acq_d", "acq_n", "vcc"),
              Mos("p", buffer_p[2], buffer_l, 1, "acq_b", "acq_d", "vcc"),
@@ -914,7 +914,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
              Mos("p", steer_p_w, steer_p_l, 1, "c1n", "acq_b", "dln")]
             + [Mos("p", ml2_w / 2, ml2_l, ml2_ng, "shp" if k == "A" else "shn", "cm_ctl", "s2p" if k == "A" else "s2n")
                for k in "ABBA"], tap="n"),
-        # short rppd, each in two segments, the R_z pair side by side; R_E, reference, isolation
+        # short rppd in two segments each, then R_E, reference and isolation
         Row([Resistors([("rppd", rsink_w, rsink_l, 2, "satp", "gnd"), ("rppd", rsink_w, rsink_l, 2, "satn", "gnd"),
                         ("rppd", rsource_w, rsource_l, 2, "vcc", "salp"), ("rppd", rsource_w, rsource_l, 2, "vcc", "saln"),
                         ("rppd", rl2_w, rl2_l, 2, "vcc", "s2p"), ("rppd", rl2_w, rl2_l, 2, "vcc", "s2n"),
@@ -923,7 +923,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
              Resistors([("rppd", re_w, re_l, 8, "e1p", "e1n"), ("rppd", rag_w, rag_l, 8, "ib1", "acq_gate"),
                         ("rppd", rref_w, rref_l, 4, "sref", "gnd")],
                        [0] * 8 + [1] * 8 + [2] * 4)]),
-        # stage-1 tails and loads interleaved, eight segments each; collector pair interleaved
+        # stage-1 tails and loads interleaved, then the collector pair interleaved
         Row([Resistors([("rppd", rtail_w, rtail_l, 8, "stp", "gnd"), ("rppd", rtail_w, rtail_l, 8, "stn", "gnd"),
                         ("rppd", rload_w, rload_l, 8, "vcc", "slp"), ("rppd", rload_w, rload_l, 8, "vcc", "sln")],
                        [0, 1, 2, 3, 3, 2, 1, 0] * 4),
@@ -975,8 +975,8 @@ def draw_core(canvas, kit):
     c.stack("m4", "m5", 122.1, 4.4, 123.1, 5.4)
     loop.bus("gnd", 4.9, 1.0).reach(122.1)
 
-    # Each port of the loop is labelled at the lower end of its riser, which keeps the sense
-    # lines short: they run up from the stage-1 array at the bottom of the loop.
+    # Each port of the loop is labelled at the lower end of its riser. That keeps the sense lines
+    # short, because they rise from the stage-1 array at the bottom of the loop.
     outside = ["sensep", "sensen", "acq", "en", "cm_ctl", "ib1", "is2", "c1p", "c1n", "e1p", "e1n", "load_cm", "load_gate"]
     order = list(outside)
     for net, buses in loop.buses.items():
