@@ -956,13 +956,14 @@ def draw_core(canvas, kit):
     gilbert = draw_gilbert(canvas, kit, 0.0, 0.0)
     ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
     edge = {p[1]: p for p in gilbert}
-    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, 153.0, 124.0, 6.0)
+    y_vcc = (edge["vcc"][3] + edge["vcc"][5]) / 2
+    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, y_vcc + 4.0, 124.0, 6.0)
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.
     joins = {"shp": (edge["shp"][2], edge["shp"][3], edge["shp"][5], 119.0, 1.0, 0.5),
              "shn": (edge["shn"][2], edge["shn"][3], edge["shn"][5], 120.2, 2.0, 0.5),
-             "vcc": (95.0, 147.0, 151.0, 121.4, 3.3, 1.0)}
+             "vcc": (95.0, y_vcc - 1.0, y_vcc + 1.0, 121.4, 3.3, 1.0)}
     for net, (x1, y1, y2, x, y_join, width) in joins.items():
         half = width / 2
         c.box("m4", x1, y1, x + half, y2)
