@@ -1,10 +1,12 @@
 # EUCOS: every flow runs from here.
 
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff headroom crossings recovery-mismatch clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout headroom crossings recovery-mismatch clean
 
 all: typical
 
@@ -23,11 +25,12 @@ measure-test: setup
 	$(PYTHON) -m pytest -q tests
 
 # main curves at typical into doc/plots/
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) passband --corner tt
 	signoff sim $(CONFIG) recovery --corner tt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plots.py
+	$(KLAYOUT) -rd gds=build/gds/eucos_core.gds -rd png=doc/plots/layout_core.png -r layout/png.py
 
 # recorded runs at the corners and crossings, written to doc/
 headroom: setup
@@ -35,6 +38,11 @@ headroom: setup
 
 crossings: setup
 	$(PYTHON) tools/records.py crossings
+
+# drawn core from the script (given output=.../gilbert.gds, the script draws the Gilbert half alone)
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -rd output=build/gds/eucos_core.gds -r layout/core.py
 
 # recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
 CORNER ?= tt
@@ -49,7 +57,7 @@ sizing-test:
 	$(PYTHON) -m pytest -q tests/test_sizing.py
 
 # every configuration in signoff/, whole and side by side, each with its time; the open items are printed either way
-signoff: setup
+signoff: setup layout
 	@tools/signoff_all.sh
 
 test: measure-test signoff
