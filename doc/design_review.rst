@@ -101,14 +101,17 @@ runs its 30 samples at all three corners, and a row on the margin of every local
        signed sigma 1.3 to 1.4 mV), set mostly by current mismatch in stage 1 referred through
        G_m1.
      - serious
-     - FIX_R11
+     - the shares were measured one group at a time; the stage-1 tail sinks, the largest share
+       (1.0 mV sigma), went from 2u/2u to 10u/10u (0.26 mV); worst of 30 is now 1.35, 1.23 and
+       1.57 mV at tt, slow_cold and fast_hot, and 1.35, 1.13 and 1.70 mV on a second draw
      - residual_offset row, 30 samples at each corner; the shares and a second draw in
        doc/offset-shares.md
    * - R12
      - The normal-mode corner spread from 43 to 68 kHz over the ranges, 0.80 dB of droop with fast
        devices, low resistors, cold and 3.0 V.
      - serious
-     - FIX_R12
+     - C_M went from 20 to 25 pF, which centres the corner at 42 kHz at tt; over 270 points of
+       the ranges it spreads from 33 to 55 kHz, with 0.52 dB of droop at worst
      - passband row; the project row passband_fast_cold at that case; doc/corner-spread.md
    * - R13
      - The recovery bench started from the disabled operating point, which failed on 6 of 10

@@ -841,7 +841,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
     swe_w, swe_l, swe_ng = 32.0, 0.5, 4
     ref_w, ref_l = 10.0, 2.0
     rref_w, rref_l = 2.0, 193.0
-    tail_w, tail_l = 2.0, 2.0
+    tail_w, tail_l = 10.0, 5.0  # each sink is two of these in series
     rtail_w, rtail_l = 1.0, 484.0
     rag_w, rag_l = 1.0, 388.0
     sink_w, sink_l, sink_ng = 78.0, 2.0, 8  # ng=6 in the cell
@@ -858,7 +858,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
     ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4  # ng of each half of a side
     rl2_w, rl2_l = 4.0, 7.7
     rz_w, rz_l = 4.0, 5.1
-    miller_w = 114.6
+    miller_w = 129.1
     reset_w, reset_l = 2.0, 0.45
     cs_size = 31.5
 
@@ -884,8 +884,10 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
              Mos("n", reset_w, reset_l, 1, "zp", "en_b", "c1p"),
              Mos("n", reset_w, reset_l, 1, "zn", "en_b", "c1n"),
              Mos("n", ref_w, ref_l, 1, "ib1", "ib1", "sref"),
-             Mos("n", tail_w, tail_l, 1, "e1p", "ib1", "stp"),
-             Mos("n", tail_w, tail_l, 1, "e1n", "ib1", "stn"),
+             Mos("n", tail_w, tail_l, 1, "e1p", "ib1", "tail_mid_p"),
+             Mos("n", tail_w, tail_l, 1, "tail_mid_p", "ib1", "stp"),
+             Mos("n", tail_w, tail_l, 1, "tail_mid_n", "ib1", "stn"),
+             Mos("n", tail_w, tail_l, 1, "e1n", "ib1", "tail_mid_n"),
              Mos("n", swe_w, swe_l, swe_ng, "e1p", "acq_d", "e1n"),
              Mos("n", steer_n_w, steer_n_l, 1, "e1p", "acq_d", "dtp"),
              Mos("n", steer_n_w, steer_n_l, 1, "vcc", "acq_b", "dtp"),
@@ -957,7 +959,7 @@ def draw_core(canvas, kit):
     ports = [p for p in gilbert if p[1] not in ("shp", "shn")]
     edge = {p[1]: p for p in gilbert}
     y_vcc = (edge["vcc"][3] + edge["vcc"][5]) / 2
-    loop = draw_offset_loop(canvas, kit, 242.0, 6.0, 0.5, y_vcc + 4.0, 124.0, 6.0)
+    loop = draw_offset_loop(canvas, kit, 272.0, 6.0, 0.5, y_vcc + 4.0, 124.0, 6.0)
 
     # joins to the Gilbert half, along the bottom of the loop
     # The vcc bus of the Gilbert half ends over its shunt resistors, near x = 96.

@@ -139,13 +139,18 @@ def crossings(names):
     lines += [f"| {name} | {describe(described[name])} |" for name in names]
     lines += ["", "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for figure in sorted(figures):
-        cells = [f"{figures[figure][name]:.4g}" if name in figures[figure] else "" for name in names]
+        cells = [shown(figures[figure].get(name, "")) for name in names]
         lines.append(f"| {figure} | " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "## Runs that failed", ""]
         lines += [f"- {bench} at {name}: {error}" for bench, name, error in failures]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines) + "\n")
     return not failures
+
+
+def shown(value):
+    """A figure to four digits; a name (the loop that set a smallest margin) as it is."""
+    return f"{value:.4g}" if isinstance(value, float) else str(value)
 
 
 def main(argv):
