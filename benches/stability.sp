@@ -17,43 +17,17 @@ Rlo lo_emf lo 50
 * RF port terminated
 Rrf rf 0 50
 
-* Loop breaks: a large L closes each loop at DC, a large C injects the AC. The breaks that are not
-* being measured are closed by a small L and opened to their injection by a tiny C.
-.param l_dm=1e-12 c_dm=1e-18 l_cm=1e-12 c_cm=1e-18
-.param l_ref=1e-12 c_ref=1e-18 l_lob=1e-12 c_lob=1e-18 l_vib=1e-12 c_vib=1e-18 l_s1=1e-12 c_s1=1e-18
-
-* differential offset loop, at the sense ports
-Lsensep outp sensep {l_dm}
-Lsensen outn sensen {l_dm}
-Cinjp sensep injp {c_dm}
-Cinjn sensen injn {c_dm}
-Vinjp injp 0 dc 0 ac 0.5
-Vinjn injn 0 dc 0 ac -0.5
-
-* output common-mode loop, at cm_ctl
-Lcm cm_out cm_in {l_cm}
-Cinjc cm_in injc {c_cm}
-Vinjc injc 0 dc 0 ac 1
-
-* bias reference loop, at the follower gate
-Lref iref ref_gate {l_ref}
-Cinjr ref_gate injr {c_ref}
-Vinjr injr 0 dc 0 ac 1
-
-* lob amplifier loop, at its sense gate
-Llob col_qe lob_sense {l_lob}
-Cinjl lob_sense injl {c_lob}
-Vinjl injl 0 dc 0 ac 1
-
-* vib amplifier loop, at its sense gate
-Lvib col_tail vib_sense {l_vib}
-Cinjv vib_sense injv {c_vib}
-Vinjv injv 0 dc 0 ac 1
-
-* stage-1 common-mode loop, at the load gates
-Ls1 load_cm load_gate {l_s1}
-Cinjs load_gate injs {c_s1}
-Vinjs injs 0 dc 0 ac 1
+* Loop breaks: a source in series at each break, 0 V at DC, so every loop is closed at the
+* operating point as in the product. The source of the loop being measured gets 1 V of AC and
+* the loop gain is the return over the drive. Each break drives a gate or base, whose load on
+* the return node is small.
+Vbreakp sensep outp dc 0 ac 0
+Vbreakn sensen outn dc 0 ac 0 180
+Vbreakc cm_in cm_out dc 0 ac 0
+Vbreakr ref_gate iref dc 0 ac 0
+Vbreakl lob_sense col_qe dc 0 ac 0
+Vbreakv vib_sense col_tail dc 0 ac 0
+Vbreaks load_gate load_cm dc 0 ac 0
 
 * loads
 Rlp outp 0 10k
@@ -71,99 +45,76 @@ set wr_singlescale
 save v(outp) v(outn) v(sensep) v(sensen) v(cm_out) v(cm_in) v(iref) v(ref_gate) v(col_qe) v(lob_sense)
 + v(col_tail) v(vib_sense) v(load_cm) v(load_gate)
 
-* differential loop
-alterparam l_dm=1e9
-alterparam c_dm=1
+* normal mode
+alterparam acq_on=0
 reset
+alter Vbreakp acmag=0.5
+alter Vbreakn acmag=0.5
 ac dec 20 1 10g
 let loopgain = -(v(outp) - v(outn)) / (v(sensep) - v(sensen))
 wrdata stability_dm_normal.dat loopgain
-alterparam acq_on=1
-reset
-ac dec 20 1 10g
-let loopgain = -(v(outp) - v(outn)) / (v(sensep) - v(sensen))
-wrdata stability_dm_acquire.dat loopgain
-alterparam l_dm=1e-12
-alterparam c_dm=1e-18
-
-* output common-mode loop
-alterparam l_cm=1e9
-alterparam c_cm=1
-alterparam acq_on=0
-reset
+alter Vbreakp acmag=0
+alter Vbreakn acmag=0
+alter Vbreakc acmag=1
 ac dec 20 1 10g
 let loopgain = -v(cm_out) / v(cm_in)
 wrdata stability_cm_normal.dat loopgain
-alterparam acq_on=1
-reset
-ac dec 20 1 10g
-let loopgain = -v(cm_out) / v(cm_in)
-wrdata stability_cm_acquire.dat loopgain
-alterparam l_cm=1e-12
-alterparam c_cm=1e-18
-
-* bias reference loop
-alterparam l_ref=1e9
-alterparam c_ref=1
-alterparam acq_on=0
-reset
+alter Vbreakc acmag=0
+alter Vbreakr acmag=1
 ac dec 20 1 10g
 let loopgain = -v(iref) / v(ref_gate)
 wrdata stability_ref_normal.dat loopgain
-alterparam acq_on=1
-reset
-ac dec 20 1 10g
-let loopgain = -v(iref) / v(ref_gate)
-wrdata stability_ref_acquire.dat loopgain
-alterparam l_ref=1e-12
-alterparam c_ref=1e-18
-
-* lob amplifier loop
-alterparam l_lob=1e9
-alterparam c_lob=1
-alterparam acq_on=0
-reset
+alter Vbreakr acmag=0
+alter Vbreakl acmag=1
 ac dec 20 1 10g
 let loopgain = -v(col_qe) / v(lob_sense)
 wrdata stability_lob_normal.dat loopgain
-alterparam acq_on=1
-reset
-ac dec 20 1 10g
-let loopgain = -v(col_qe) / v(lob_sense)
-wrdata stability_lob_acquire.dat loopgain
-alterparam l_lob=1e-12
-alterparam c_lob=1e-18
-
-* vib amplifier loop
-alterparam l_vib=1e9
-alterparam c_vib=1
-alterparam acq_on=0
-reset
+alter Vbreakl acmag=0
+alter Vbreakv acmag=1
 ac dec 20 1 10g
 let loopgain = -v(col_tail) / v(vib_sense)
 wrdata stability_vib_normal.dat loopgain
-alterparam acq_on=1
-reset
-ac dec 20 1 10g
-let loopgain = -v(col_tail) / v(vib_sense)
-wrdata stability_vib_acquire.dat loopgain
-alterparam l_vib=1e-12
-alterparam c_vib=1e-18
-
-* stage-1 common-mode loop
-alterparam l_s1=1e9
-alterparam c_s1=1
-alterparam acq_on=0
-reset
+alter Vbreakv acmag=0
+alter Vbreaks acmag=1
 ac dec 20 1 10g
 let loopgain = -v(load_cm) / v(load_gate)
 wrdata stability_stage1_cm_normal.dat loopgain
+alter Vbreaks acmag=0
+
+* acquire mode
 alterparam acq_on=1
 reset
+alter Vbreakp acmag=0.5
+alter Vbreakn acmag=0.5
+ac dec 20 1 10g
+let loopgain = -(v(outp) - v(outn)) / (v(sensep) - v(sensen))
+wrdata stability_dm_acquire.dat loopgain
+alter Vbreakp acmag=0
+alter Vbreakn acmag=0
+alter Vbreakc acmag=1
+ac dec 20 1 10g
+let loopgain = -v(cm_out) / v(cm_in)
+wrdata stability_cm_acquire.dat loopgain
+alter Vbreakc acmag=0
+alter Vbreakr acmag=1
+ac dec 20 1 10g
+let loopgain = -v(iref) / v(ref_gate)
+wrdata stability_ref_acquire.dat loopgain
+alter Vbreakr acmag=0
+alter Vbreakl acmag=1
+ac dec 20 1 10g
+let loopgain = -v(col_qe) / v(lob_sense)
+wrdata stability_lob_acquire.dat loopgain
+alter Vbreakl acmag=0
+alter Vbreakv acmag=1
+ac dec 20 1 10g
+let loopgain = -v(col_tail) / v(vib_sense)
+wrdata stability_vib_acquire.dat loopgain
+alter Vbreakv acmag=0
+alter Vbreaks acmag=1
 ac dec 20 1 10g
 let loopgain = -v(load_cm) / v(load_gate)
 wrdata stability_stage1_cm_acquire.dat loopgain
-alterparam l_s1=1e-12
-alterparam c_s1=1e-18
+alter Vbreaks acmag=0
 .endc
 .end
