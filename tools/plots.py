@@ -12,10 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from eucos_meas import read_table  # noqa: E402
+from eucos_meas.waveform import rising_edge  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 OUT = ROOT / "doc" / "plots"
-FOOT = "schematic, tt 3.3 V 27 C, signoff sim; drawn by tools/plots.py"
+FOOT = "extracted eucos_core, other blocks schematic, tt 3.3 V 27 C, signoff sim; drawn by tools/plots.py"
 
 
 def passband():
@@ -39,13 +40,16 @@ def passband():
 def recovery():
     table = read_table(RUNS / "eucos.sim.recovery" / "spec" / "recovery" / "tt" / "recovery.dat")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(table["time"] * 1e6, table["vdiff"] * 1e3, linewidth=1)
-    for start in (0.1, 2.6):
-        axes.axvspan(start + 1.0, start + 1.5, color="green", alpha=0.15)
+    time = table["time"]
+    events = [rising_edge(time, table["enable"]), rising_edge(time, table["step"])]
+    shown = time >= events[0] - 0.5e-6
+    axes.plot(time[shown] * 1e6, table["vdiff"][shown] * 1e3, linewidth=1)
+    for start in events:
+        axes.axvspan((start + 1.0e-6) * 1e6, (start + 1.5e-6) * 1e6, color="green", alpha=0.15)
     axes.set_ylim(-120, 120)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("Recovery after enable (0.1 us) and a 100 mV load step (2.6 us)")
+    axes.set_title(f"Recovery after enable ({events[0] * 1e6:.1f} us) and a 100 mV load step ({events[1] * 1e6:.1f} us)")
     axes.grid(True, alpha=0.3)
     figure.text(0.01, 0.01, FOOT + "; shaded: 3 mV windows", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
