@@ -143,7 +143,10 @@ def stability(folder):
     for loop in MAIN_LOOPS + LOCAL_LOOPS:
         for mode in MODES:
             table = read_table(folder / f"stability_{loop}_{mode}.dat")
-            margin, crossover = phase_margin(column(table, "frequency"), column(table, "loopgain"))
+            try:
+                margin, crossover = phase_margin(column(table, "frequency"), column(table, "loopgain"))
+            except MeasureError as error:
+                raise MeasureError(f"{loop} loop, {mode} mode: {error}") from None
             figures[f"{loop}_{mode}_deg"] = margin
             figures[f"{loop}_{mode}_crossover_mhz"] = crossover / 1e6
             if loop in LOCAL_LOOPS:

@@ -35,9 +35,15 @@ def simulate(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(f"{bench} at {corner}: exit {result.returncode}", flush=True)
+    folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner
     if result.returncode != 0:
+        # our own measurement on the run folder says why, where the simulation itself ran
+        try:
+            run(bench, folder)
+        except MeasureError as error:
+            return None, f"`{' '.join(command)}` exited {result.returncode}: {error}"
         return None, f"`{' '.join(command)}` exited {result.returncode}"
-    return ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner, None
+    return folder, None
 
 
 def headroom(names):

@@ -29,34 +29,33 @@ simulated (`make crossings`, which runs `signoff sim records/crossings.toml BENC
 | passband.normal_corner_khz | 38.8 | 46.5 | 49.31 | 36.33 | 42.54 | 42.08 | 54.02 |
 | recovery.enable_mv | 0.003094 | 0.003487 | 0.003178 | 0.003571 | 0.003412 | 0.003231 | 0.00249 |
 | recovery.step_mv | 0.004548 | 0.2114 | 0.2975 | 0.01221 | 0.1047 | 0.1303 | 0.1549 |
-| stability.cm_acquire_crossover_mhz | 11.37 | 10.14 |  | 11.09 | 10.82 | 11.07 |  |
-| stability.cm_acquire_deg | 106 | 116.2 |  | 106.5 | 111.1 | 109.8 |  |
-| stability.cm_normal_crossover_mhz | 13.43 | 13.47 |  | 13.12 | 13.45 | 13.59 |  |
-| stability.cm_normal_deg | 74.09 | 76.52 |  | 73.87 | 75.49 | 74.8 |  |
-| stability.dm_acquire_crossover_mhz | 8.411 | 5.946 |  | 6.543 | 6.779 | 6.831 |  |
-| stability.dm_acquire_deg | 85.5 | 80.02 |  | 84.95 | 81.95 | 82.35 |  |
-| stability.dm_normal_crossover_mhz | 0.03874 | 0.04641 |  | 0.03629 | 0.04246 | 0.042 |  |
-| stability.dm_normal_deg | 89.96 | 89.91 |  | 89.96 | 89.93 | 89.93 |  |
-| stability.lob_acquire_crossover_mhz | 17.13 | 12.36 |  | 14.59 | 15.44 | 12.26 |  |
-| stability.lob_acquire_deg | 70.67 | 74.93 |  | 74.91 | 69.75 | 80.86 |  |
-| stability.lob_normal_crossover_mhz | 17.13 | 12.36 |  | 14.59 | 15.44 | 12.26 |  |
-| stability.lob_normal_deg | 70.66 | 74.91 |  | 74.9 | 69.74 | 80.85 |  |
-| stability.local_deg | 70.66 | 62.41 |  | 70.82 | 66.55 | 67.65 |  |
-| stability.local_worst | the lob loop, normal mode | the vib loop, acquire mode |  | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode |  |
-| stability.ref_acquire_crossover_mhz | 14.86 | 13.45 |  | 13.61 | 14.12 | 14.24 |  |
-| stability.ref_acquire_deg | 77.89 | 76.92 |  | 77.72 | 77.61 | 77.31 |  |
-| stability.ref_normal_crossover_mhz | 14.9 | 13.47 |  | 13.63 | 14.15 | 14.27 |  |
-| stability.ref_normal_deg | 78.03 | 77.09 |  | 77.83 | 77.79 | 77.45 |  |
-| stability.stage1_cm_acquire_crossover_mhz | 0.9522 | 1.494 |  | 0.9538 | 1.176 | 1.147 |  |
-| stability.stage1_cm_acquire_deg | 128.5 | 137.1 |  | 129.5 | 132.5 | 131.8 |  |
-| stability.stage1_cm_normal_crossover_mhz | 0.02117 | 0.0276 |  | 0.02072 | 0.02411 | 0.02382 |  |
-| stability.stage1_cm_normal_deg | 90.28 | 89.96 |  | 90.21 | 90.1 | 90.08 |  |
-| stability.vib_acquire_crossover_mhz | 28.16 | 29.94 |  | 26.53 | 28.99 | 28.4 |  |
-| stability.vib_acquire_deg | 71.6 | 62.41 |  | 70.82 | 66.55 | 67.65 |  |
-| stability.vib_normal_crossover_mhz | 28.11 | 29.9 |  | 26.48 | 28.94 | 28.36 |  |
-| stability.vib_normal_deg | 71.69 | 62.54 |  | 70.92 | 66.68 | 67.76 |  |
+| stability.cm_acquire_crossover_mhz | 10.22 | 8.96 | 9.008 | 9.886 | 9.63 | 9.862 |  |
+| stability.cm_acquire_deg | 113.1 | 124.3 | 123.6 | 114.2 | 118.8 | 117.4 |  |
+| stability.cm_normal_crossover_mhz | 12.25 | 12.12 | 12.25 | 11.89 | 12.18 | 12.31 |  |
+| stability.cm_normal_deg | 76.36 | 79.43 | 80.08 | 76.33 | 78.1 | 77.31 |  |
+| stability.dm_acquire_crossover_mhz | 8.339 | 5.924 | 6.903 | 6.51 | 6.742 | 6.793 |  |
+| stability.dm_acquire_deg | 85.71 | 80.1 | 80.04 | 85.05 | 82.09 | 82.49 |  |
+| stability.dm_normal_crossover_mhz | 0.03874 | 0.04641 | 0.04925 | 0.03628 | 0.04246 | 0.042 |  |
+| stability.dm_normal_deg | 89.96 | 89.91 | 89.9 | 89.96 | 89.93 | 89.93 |  |
+| stability.lob_acquire_crossover_mhz | 17.12 | 12.35 | 13.78 | 14.59 | 15.44 | 12.26 |  |
+| stability.lob_acquire_deg | 70.68 | 74.93 | 73.71 | 74.92 | 69.76 | 80.86 |  |
+| stability.lob_normal_crossover_mhz | 17.12 | 12.35 | 13.78 | 14.59 | 15.44 | 12.26 |  |
+| stability.lob_normal_deg | 70.67 | 74.91 | 73.69 | 74.91 | 69.75 | 80.85 |  |
+| stability.local_deg | 70.67 | 62.41 | 63.21 | 70.82 | 66.55 | 67.65 |  |
+| stability.local_worst | the lob loop, normal mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode |  |
+| stability.ref_acquire_crossover_mhz | 13.82 | 12.41 | 13.64 | 12.67 | 13.11 | 13.19 |  |
+| stability.ref_acquire_deg | 90.05 | 90.95 | 90.95 | 90 | 90.43 | 90.5 |  |
+| stability.ref_normal_crossover_mhz | 13.86 | 12.44 | 13.7 | 12.69 | 13.14 | 13.22 |  |
+| stability.ref_normal_deg | 90.21 | 91.14 | 91.26 | 90.14 | 90.64 | 90.67 |  |
+| stability.stage1_cm_acquire_crossover_mhz | 1.026 | 1.813 | 1.733 | 1.039 | 1.321 | 1.277 |  |
+| stability.stage1_cm_acquire_deg | 133.3 | 145.1 | 143 | 134.8 | 138.7 | 137.7 |  |
+| stability.stage1_cm_normal_crossover_mhz | 0.02079 | 0.02662 | 0.02718 | 0.02028 | 0.02347 | 0.02321 |  |
+| stability.stage1_cm_normal_deg | 93.35 | 92.87 | 93.02 | 93.29 | 93.28 | 93.17 |  |
+| stability.vib_acquire_crossover_mhz | 28.15 | 29.93 | 31.22 | 26.53 | 28.98 | 28.4 |  |
+| stability.vib_acquire_deg | 71.6 | 62.41 | 63.21 | 70.82 | 66.55 | 67.65 |  |
+| stability.vib_normal_crossover_mhz | 28.1 | 29.89 | 31.18 | 26.48 | 28.93 | 28.35 |  |
+| stability.vib_normal_deg | 71.69 | 62.54 | 63.36 | 70.91 | 66.68 | 67.77 |  |
 
 ## Runs that failed
 
-- stability at slow_fast_passives: `signoff sim records/crossings.toml stability --corner slow_fast_passives` exited 1
 - stability at fast_cold_low: `signoff sim records/crossings.toml stability --corner fast_cold_low` exited 1
