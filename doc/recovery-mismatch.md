@@ -31,8 +31,9 @@ For this record the run goes on for 15 us after the step window (`--at tail=15u`
 output over its last 0.5 us is the settled output of the sample (`settled_mv`), and the two
 windows are also taken against it (`enable_settled_mv`, `step_settled_mv`), so that the
 residual offset is not counted as a recovery error. The settled output carries the step
-current divided by the DM loop's DC gain (69 dB at tt, so about 0.035 mV). At tt it lies 0.013
-to 0.060 mV above the offset bench's `offset_a_mv` of the same sample.
+current divided by the DM loop's DC gain. Before the fix below that gain was 69 dB at tt (about
+0.035 mV), and the settled output lay 0.013 to 0.060 mV above the offset bench's `offset_a_mv`
+of the same sample. Neither figure has been taken again since.
 
 The record is made by
 
@@ -44,167 +45,250 @@ with `CORNER=slow_cold` and `CORNER=fast_hot` for the other two corners. All fig
 the schematic. The figures in mV are the largest |differential output| in each window, and the
 settled output is signed.
 
+The tables below are for the offset loop with its stage-2 loads on 333 ohm, the fix described
+in the last section. The samples use the same seeds and device order as before the fix, since
+only a resistor length changed.
+
 ## tt
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 83.2088 | 0.8235 | 1.2297 | -2.1377 | 1.5440 | 1.0458 |
-| 2 | 83.0171 | 0.5291 | 0.7122 | -0.3813 | 0.1478 | 0.3309 |
-| 3 | 84.7870 | 0.2165 | 0.6978 | 0.9351 | 0.8287 | 0.2772 |
-| 4 | 82.6187 | 0.3695 | 0.6852 | -0.7428 | 0.4432 | 0.0680 |
-| 5 | 84.3334 | 0.0932 | 0.7044 | 0.3657 | 0.4589 | 1.0701 |
-| 6 | 83.3362 | 0.4548 | 0.5566 | 0.2384 | 0.6933 | 0.7951 |
-| 7 | 84.0918 | 0.5963 | 0.8341 | -1.4771 | 1.0362 | 0.7500 |
-| 8 | 84.6767 | 0.4651 | 0.4327 | -0.8415 | 0.4459 | 0.4751 |
-| 9 | 82.6376 | 0.5653 | 0.4780 | 0.6623 | 0.1062 | 0.2136 |
-| 10 | 88.3045 | 0.1043 | 0.0230 | 0.2485 | 0.1614 | 0.2716 |
-| 11 | 83.8553 | 0.2645 | 0.3475 | -0.7143 | 0.5334 | 0.4297 |
-| 12 | 84.4278 | 1.5484 | 1.2912 | 3.2952 | 2.0319 | 2.3187 |
-| 13 | 83.8735 | 0.0797 | 0.2262 | -0.7862 | 0.8326 | 0.6486 |
-| 14 | 84.6485 | 0.4986 | 0.3660 | 0.6773 | 0.2048 | 0.3636 |
-| 15 | 83.2598 | 0.3838 | 0.2742 | 1.7186 | 1.5559 | 1.6877 |
-| 16 | 83.2377 | 0.3731 | 0.2359 | -0.1014 | 0.2718 | 0.1345 |
-| 17 | 82.6032 | 0.4062 | 0.3810 | 0.2646 | 0.1416 | 0.1164 |
-| 18 | 82.5915 | 0.7038 | 0.6471 | 0.7836 | 0.0868 | 0.1586 |
-| 19 | 83.4500 | 0.1748 | 0.1225 | 0.7325 | 0.6454 | 0.8551 |
-| 20 | 83.0347 | 0.0497 | 0.0502 | 0.2873 | 0.2715 | 0.2766 |
-| 21 | 83.4973 | 0.5322 | 0.8998 | -1.4605 | 1.0931 | 0.6471 |
-| 22 | 82.9278 | 0.1405 | 0.0190 | 0.2402 | 0.3807 | 0.2592 |
-| 23 | 85.0264 | 1.2039 | 0.8028 | 0.3839 | 1.5877 | 1.1867 |
-| 24 | 83.4710 | 0.5626 | 0.2515 | -0.0286 | 0.5913 | 0.2229 |
-| 25 | 83.5938 | 0.4304 | 0.7296 | -0.8995 | 0.5575 | 0.1984 |
-| 26 | 84.0090 | 0.7754 | 0.7135 | 0.4823 | 0.2931 | 0.2312 |
-| 27 | 82.8470 | 0.5458 | 0.6420 | -0.1651 | 0.3807 | 0.4769 |
-| 28 | 83.4204 | 0.5374 | 1.1382 | 0.9564 | 1.4938 | 2.0947 |
-| 29 | 86.0334 | 0.4769 | 0.1066 | 0.8240 | 1.3009 | 0.9306 |
-| 30 | 83.1996 | 0.1010 | 0.1193 | -0.4924 | 0.5933 | 0.4359 |
+| 1 | 82.0891 | 0.6079 | 0.8229 | -1.1011 | 0.5661 | 0.3175 |
+| 2 | 81.9960 | 0.9476 | 0.8857 | -1.3025 | 0.4041 | 0.4734 |
+| 3 | 82.9355 | 0.3804 | 0.7949 | 0.5986 | 0.2464 | 0.1963 |
+| 4 | 81.7997 | 0.4482 | 0.5049 | -0.4289 | 0.0193 | 0.0760 |
+| 5 | 83.5506 | 0.4318 | 0.6492 | -0.7332 | 0.3460 | 0.0964 |
+| 6 | 82.8080 | 0.1957 | 0.1226 | -0.1547 | 0.0409 | 0.0367 |
+| 7 | 83.4378 | 0.3455 | 0.4325 | -0.4108 | 0.0864 | 0.0217 |
+| 8 | 83.8797 | 0.1274 | 0.1249 | -0.4828 | 0.4089 | 0.6077 |
+| 9 | 82.0938 | 0.3863 | 0.4929 | 0.2093 | 0.1771 | 0.2837 |
+| 10 | 87.4275 | 0.0839 | 0.1392 | 0.5185 | 0.4877 | 0.4281 |
+| 11 | 83.3901 | 0.0244 | 0.0829 | 0.3256 | 0.3500 | 0.2739 |
+| 12 | 83.3220 | 0.9147 | 0.8551 | 1.3263 | 0.4624 | 0.5335 |
+| 13 | 83.0563 | 0.1552 | 0.1428 | -0.4110 | 0.2960 | 0.3053 |
+| 14 | 84.0930 | 0.3396 | 0.4347 | 0.4096 | 0.0787 | 0.0251 |
+| 15 | 82.7736 | 0.3497 | 0.2996 | -0.5400 | 0.2171 | 0.2727 |
+| 16 | 82.3816 | 0.0891 | 0.1509 | -0.1222 | 0.0402 | 0.2730 |
+| 17 | 82.0777 | 0.5661 | 0.7157 | 0.4009 | 0.1652 | 0.3147 |
+| 18 | 81.9188 | 0.6953 | 0.8076 | 0.6948 | 0.0020 | 0.1128 |
+| 19 | 82.9852 | 0.2475 | 0.2783 | -0.5613 | 0.3576 | 0.3209 |
+| 20 | 82.2566 | 0.1188 | 0.0301 | -0.4290 | 0.3575 | 0.4592 |
+| 21 | 82.4559 | 0.1692 | 0.2751 | -0.1390 | 0.0302 | 0.1361 |
+| 22 | 82.1390 | 0.2919 | 0.0052 | -0.0406 | 0.2513 | 0.0394 |
+| 23 | 83.2100 | 1.2928 | 1.0996 | -0.7654 | 0.5274 | 0.3342 |
+| 24 | 82.0876 | 0.9430 | 0.6131 | 0.7469 | 0.1961 | 0.1494 |
+| 25 | 82.7070 | 0.1881 | 0.2719 | 0.0750 | 0.2632 | 0.3470 |
+| 26 | 83.4673 | 0.9206 | 1.0134 | 0.8128 | 0.1078 | 0.2005 |
+| 27 | 82.0150 | 0.6923 | 0.6172 | -0.4144 | 0.2779 | 0.2028 |
+| 28 | 82.1117 | 1.0740 | 1.2870 | -1.1399 | 0.0773 | 0.1471 |
+| 29 | 83.9598 | 0.4873 | 0.0698 | -0.0151 | 0.4722 | 0.0547 |
+| 30 | 82.4613 | 0.1945 | 0.1696 | 0.3628 | 0.1865 | 0.2184 |
 
-All 30 samples ran. The worst are sample 12, with 1.55 mV after enable and 1.29 mV after the
-step, and 2.03 and 2.32 mV against its settled output of 3.30 mV. Every sample meets 3 mV.
-The nominal die gives 0.0038 mV and 0.146 mV.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 23 after enable (1.29 mV)
+and sample 28 after the step (1.29 mV). Against the settled output no sample exceeds 0.61 mV.
+The nominal die gives 0.0031 mV and 0.051 mV.
 
-Against the settled output the figures are larger for most samples. In the window the output
-still lies between the null that acquire found and the normal-mode null, which the loop
-reaches with its time constant of about 3 us, and the two nulls differ by the offset of the
-acquire tails and loads.
+In the windows the output still lies between the null that acquire found and the normal-mode
+null, which the loop reaches with its time constant of about 3 us. The two nulls differ by the
+offset of the acquire tails and loads, which is why most samples read larger against zero than
+against their settled output.
 
 ## slow_cold
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 75.3609 | 0.9025 | 0.9868 | -2.0127 | 1.2927 | 1.1885 |
-| 2 | 75.2238 | 0.3722 | 0.3355 | -0.2273 | 0.1448 | 0.1081 |
-| 3 | 76.1963 | 0.5302 | 0.5939 | 0.7665 | 0.2743 | 0.2002 |
-| 4 | 75.0790 | 0.3531 | 0.3473 | -0.6351 | 0.3266 | 0.3333 |
-| 5 | 77.0580 | 0.3333 | 0.4007 | 0.4321 | 0.7655 | 0.8329 |
-| 6 | 76.0160 | 0.1903 | 0.0680 | 0.3154 | 0.5057 | 0.3834 |
-| 7 | 76.9302 | 0.7026 | 0.7289 | -1.3982 | 0.8095 | 0.7746 |
-| 8 | 77.4327 | 0.2477 | 0.1264 | -0.8595 | 0.7074 | 0.8457 |
-| 9 | 75.3566 | 0.5105 | 0.6094 | 0.5043 | 0.0061 | 0.1050 |
-| 10 | 81.5030 | 0.0282 | 0.0253 | 0.2548 | 0.2550 | 0.2801 |
-| 11 | 76.6728 | 0.3316 | 0.2885 | -0.7416 | 0.4817 | 0.5248 |
-| 12 | 76.6976 | 1.3228 | 1.2542 | 3.2309 | 2.2018 | 2.2852 |
-| 13 | 76.3522 | 0.1668 | 0.0989 | -0.8960 | 0.8471 | 0.9213 |
-| 14 | 77.7197 | 0.0920 | 0.1536 | 0.5528 | 0.5258 | 0.4601 |
-| 15 | 76.0537 | 0.3180 | 0.3421 | 1.8349 | 1.7478 | 1.7259 |
-| 16 | 75.7362 | 0.1266 | 0.0165 | -0.1100 | 0.0166 | 0.1265 |
-| 17 | 75.3275 | 0.3268 | 0.4131 | 0.1376 | 0.1892 | 0.2755 |
-| 18 | 75.1537 | 0.5571 | 0.6116 | 0.6052 | 0.0510 | 0.0064 |
-| 19 | 76.3531 | 0.1903 | 0.2428 | 0.8012 | 0.7017 | 0.6445 |
-| 20 | 75.5071 | 0.0606 | 0.0965 | 0.2415 | 0.2035 | 0.1674 |
-| 21 | 75.7453 | 0.6154 | 0.6348 | -1.4817 | 1.0101 | 0.9802 |
-| 22 | 75.3902 | 0.0289 | 0.0741 | 0.2761 | 0.2861 | 0.2345 |
-| 23 | 76.5053 | 0.5135 | 0.4735 | 0.6676 | 1.1810 | 1.1411 |
-| 24 | 75.2723 | 0.2111 | 0.1617 | -0.2272 | 0.4383 | 0.3889 |
-| 25 | 75.8321 | 0.4427 | 0.4147 | -0.8927 | 0.5287 | 0.5542 |
-| 26 | 76.8272 | 0.7152 | 0.8741 | 0.2288 | 0.4864 | 0.6452 |
-| 27 | 75.1737 | 0.3745 | 0.3414 | -0.0131 | 0.3614 | 0.3283 |
-| 28 | 75.3521 | 0.5238 | 0.6381 | 1.2979 | 1.8217 | 1.9361 |
-| 29 | 77.4853 | 0.0657 | 0.1832 | 0.8598 | 0.9113 | 1.0430 |
-| 30 | 75.6650 | 0.0653 | 0.1075 | -0.5288 | 0.5415 | 0.4883 |
+| 1 | 75.2352 | 0.5704 | 0.5481 | -0.9463 | 0.4280 | 0.4486 |
+| 2 | 75.1202 | 0.6652 | 0.4956 | -1.1821 | 0.5783 | 0.7704 |
+| 3 | 76.0363 | 0.1217 | 0.6551 | 0.4338 | 0.3490 | 0.2214 |
+| 4 | 75.0049 | 0.3030 | 0.1694 | -0.3220 | 0.0243 | 0.1714 |
+| 5 | 77.0398 | 0.6108 | 0.5167 | -0.6702 | 0.0728 | 0.1728 |
+| 6 | 76.0032 | 0.1495 | 0.3237 | -0.0476 | 0.1970 | 0.3712 |
+| 7 | 76.9079 | 0.6114 | 0.4318 | -0.3016 | 0.3097 | 0.1301 |
+| 8 | 77.4102 | 0.2493 | 0.4969 | -0.4479 | 0.6972 | 0.9448 |
+| 9 | 75.3215 | 0.4866 | 0.7027 | 0.1158 | 0.3708 | 0.5869 |
+| 10 | 81.5119 | 0.4437 | 0.0463 | 0.4626 | 0.9063 | 0.5089 |
+| 11 | 76.6659 | 0.2368 | 0.0884 | 0.3245 | 0.5613 | 0.2637 |
+| 12 | 76.6424 | 0.5241 | 0.6613 | 1.1544 | 0.7016 | 0.5528 |
+| 13 | 76.2901 | 0.0322 | 0.1886 | -0.4490 | 0.4708 | 0.6376 |
+| 14 | 77.7432 | 0.5584 | 0.0485 | 0.2764 | 0.8348 | 0.2545 |
+| 15 | 76.0539 | 0.5634 | 0.2847 | -0.5268 | 0.0366 | 0.2714 |
+| 16 | 75.6670 | 0.0937 | 0.3823 | -0.0987 | 0.1924 | 0.4810 |
+| 17 | 75.2944 | 0.4046 | 0.7132 | 0.2937 | 0.1109 | 0.4195 |
+| 18 | 75.0951 | 0.4949 | 0.7668 | 0.5279 | 0.0355 | 0.2389 |
+| 19 | 76.3619 | 0.1075 | 0.0722 | -0.5369 | 0.4800 | 0.6091 |
+| 20 | 75.4529 | 0.2462 | 0.0619 | -0.4692 | 0.2563 | 0.5311 |
+| 21 | 75.6372 | 0.1026 | 0.0067 | -0.1113 | 0.0133 | 0.1175 |
+| 22 | 75.3272 | 0.3994 | 0.0475 | -0.0354 | 0.3640 | 0.0829 |
+| 23 | 76.3724 | 1.0320 | 0.7522 | -0.5335 | 0.4986 | 0.2187 |
+| 24 | 75.1483 | 0.9550 | 0.8490 | 0.6159 | 0.3391 | 0.2332 |
+| 25 | 75.7532 | 0.0547 | 0.0698 | 0.1210 | 0.1756 | 0.0572 |
+| 26 | 76.8094 | 1.0605 | 1.2321 | 0.6036 | 0.4569 | 0.6285 |
+| 27 | 75.0894 | 0.5291 | 0.3123 | -0.2872 | 0.2420 | 0.0252 |
+| 28 | 75.2242 | 0.8531 | 0.8385 | -0.8912 | 0.0428 | 0.0585 |
+| 29 | 77.3294 | 1.3508 | 0.3513 | -0.0143 | 1.3365 | 0.3371 |
+| 30 | 75.5970 | 0.0203 | 0.1562 | 0.3453 | 0.3656 | 0.2117 |
 
-All 30 samples ran and every sample meets 3 mV. The worst is again sample 12, with 1.32 mV after
-enable and 1.25 mV after the step (2.20 and 2.29 mV against its settled output). The nominal die
-gives 0.0042 mV and 0.045 mV with a step of 75.7 uA.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 29 after enable (1.35 mV)
+and sample 26 after the step (1.23 mV). The nominal die gives 0.0033 mV and 0.21 mV with a step
+of 75.7 uA.
 
 ## fast_hot
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 97.5971 | 0.6179 | 4.2312 | -0.9371 | 1.5551 | 5.1683 |
-| 2 | 96.7407 | 0.5875 | 1.0730 | -0.3384 | 0.2491 | 1.4114 |
-| 3 | 102.3630 | 3.6837 | 0.7290 | 1.0938 | 4.7775 | 0.4182 |
-| 4 | 95.6105 | 0.4677 | 1.8443 | -0.5004 | 0.9681 | 2.3447 |
-| 5 | 96.9656 | 0.7233 | 2.0496 | 0.5852 | 0.1381 | 1.4644 |
-| 6 | 95.0626 | 0.0513 | 0.4709 | 0.2628 | 0.2220 | 0.2081 |
-| 7 | 95.9341 | 0.6070 | 0.2739 | -1.4564 | 1.0091 | 1.3385 |
-| 8 | 97.5775 | 0.5914 | 0.7744 | -0.6913 | 0.1427 | 1.4656 |
-| 9 | 94.1558 | 1.1155 | 1.3936 | 0.8878 | 0.2276 | 0.5057 |
-| 10 | 101.0557 | 0.6950 | 0.2147 | 0.2705 | 0.9656 | 0.0592 |
-| 11 | 94.8710 | 0.5609 | 0.3346 | -0.6573 | 0.1247 | 0.3785 |
-| 12 | 98.8243 | 1.4503 | 3.2857 | 3.4224 | 2.2357 | 0.1471 |
-| 13 | 96.9373 | 0.8601 | 2.7668 | -0.2836 | 1.1438 | 3.0505 |
-| 14 | 96.1534 | 0.0691 | 0.3992 | 0.7991 | 0.8682 | 0.4632 |
-| 15 | 94.6334 | 0.4062 | 0.1826 | 1.6029 | 2.0090 | 1.6390 |
-| 16 | 96.1599 | 0.7716 | 0.5904 | -0.0265 | 0.7451 | 0.6169 |
-| 17 | 93.8433 | 0.2772 | 0.5046 | 0.4025 | 0.1353 | 0.1021 |
-| 18 | 94.6387 | 0.5597 | 1.0077 | 0.9771 | 0.4723 | 0.0306 |
-| 19 | 94.6303 | 0.5240 | 0.6403 | 0.7141 | 0.2033 | 0.0774 |
-| 20 | 95.9110 | 0.9163 | 0.1282 | 0.3517 | 1.2680 | 0.2517 |
-| 21 | 97.0338 | 0.5225 | 2.7981 | -0.7892 | 1.3118 | 3.5874 |
-| 22 | 95.9316 | 1.4808 | 0.0654 | 0.2137 | 1.6945 | 0.2791 |
-| 23 | 103.0068 | 4.9186 | 0.2271 | 0.1505 | 5.0691 | 0.3775 |
-| 24 | 99.8701 | 3.6321 | 11.9749 | 8.2883 | 5.0725 | 3.6866 |
-| 25 | 97.0398 | 0.6647 | 2.8237 | -0.3220 | 0.9867 | 3.1457 |
-| 26 | 95.4114 | 1.4120 | 1.8616 | 0.8159 | 0.5961 | 1.0457 |
-| 27 | 95.5956 | 0.9692 | 0.1910 | -0.2579 | 0.7113 | 0.0812 |
-| 28 | 98.6346 | 0.6998 | 5.4113 | 2.1007 | 1.4107 | 3.3106 |
-| 29 | 104.1263 | 5.0810 | 0.2023 | 0.7901 | 5.8711 | 0.9924 |
-| 30 | 95.5410 | 0.3675 | 0.4076 | -0.4147 | 0.0699 | 0.8223 |
+| 1 | 91.2491 | 0.6050 | 1.0658 | -1.2105 | 0.7051 | 0.1704 |
+| 2 | 90.8638 | 1.1265 | 1.2116 | -1.3819 | 0.2981 | 0.1967 |
+| 3 | 92.5160 | 0.3173 | 0.9274 | 0.7520 | 0.4953 | 0.1754 |
+| 4 | 90.5192 | 0.5431 | 0.8760 | -0.5037 | 0.0394 | 0.3722 |
+| 5 | 91.9787 | 0.4862 | 0.9019 | -0.7657 | 0.3297 | 0.1362 |
+| 6 | 91.4487 | 0.2657 | 0.4616 | -0.2322 | 0.0335 | 0.2294 |
+| 7 | 92.0425 | 0.3628 | 0.5788 | -0.5036 | 0.1770 | 0.0751 |
+| 8 | 92.5702 | 0.1318 | 0.1159 | -0.4807 | 0.4090 | 0.4198 |
+| 9 | 90.7601 | 0.4853 | 0.3283 | 0.3209 | 0.1644 | 0.0073 |
+| 10 | 95.9701 | 0.1502 | 0.1289 | 0.5768 | 0.4809 | 0.5086 |
+| 11 | 91.9895 | 0.0329 | 0.0364 | 0.3270 | 0.3286 | 0.3307 |
+| 12 | 92.0318 | 1.0997 | 0.9358 | 1.4852 | 0.4339 | 0.6245 |
+| 13 | 92.1168 | 0.0899 | 0.3083 | -0.3503 | 0.3083 | 0.0530 |
+| 14 | 92.5470 | 0.5849 | 0.6041 | 0.5283 | 0.0566 | 0.0758 |
+| 15 | 91.3254 | 0.3572 | 0.3618 | -0.5379 | 0.2117 | 0.2027 |
+| 16 | 91.0795 | 0.1055 | 0.0245 | -0.1261 | 0.0297 | 0.1182 |
+| 17 | 90.5659 | 0.7068 | 0.7213 | 0.5054 | 0.2014 | 0.2160 |
+| 18 | 90.4645 | 0.8514 | 0.8448 | 0.8581 | 0.0112 | 0.0137 |
+| 19 | 91.4699 | 0.3052 | 0.5188 | -0.5616 | 0.3007 | 0.0514 |
+| 20 | 91.0046 | 0.1195 | 0.0580 | -0.3751 | 0.3010 | 0.3665 |
+| 21 | 91.1870 | 0.2123 | 0.5633 | -0.1475 | 0.0648 | 0.4158 |
+| 22 | 91.0649 | 0.3986 | 0.0600 | -0.0374 | 0.3613 | 0.0226 |
+| 23 | 92.5115 | 1.7530 | 1.4141 | -0.9605 | 0.7925 | 0.4535 |
+| 24 | 91.1553 | 1.1032 | 0.3718 | 0.8835 | 0.2197 | 0.5707 |
+| 25 | 91.8033 | 0.1701 | 0.6036 | 0.0514 | 0.2215 | 0.6549 |
+| 26 | 92.1876 | 1.0978 | 0.9387 | 1.0270 | 0.0708 | 0.0959 |
+| 27 | 90.7932 | 0.8796 | 0.9231 | -0.5095 | 0.3701 | 0.4136 |
+| 28 | 91.2633 | 1.1895 | 1.6677 | -1.3378 | 0.1776 | 0.3299 |
+| 29 | 93.0078 | 0.3993 | 0.0365 | -0.0259 | 0.3734 | 0.0624 |
+| 30 | 91.2883 | 0.2106 | 0.1501 | 0.3858 | 0.1935 | 0.2674 |
 
-All 30 samples ran, but 7 of them miss 3 mV in at least one window: samples 3, 23, 24 and 29
-after enable (up to 5.08 mV, sample 29), and samples 1, 12, 24 and 28 after the step (up to
-11.97 mV, sample 24). The nominal die meets both (0.0035 mV and 0.61 mV with a step of
-95.5 uA), so the rows, which are judged on the nominal die, still pass.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 23 after enable (1.75 mV)
+and sample 28 after the step (1.67 mV), and against the settled output no sample exceeds
+0.80 mV. The nominal die gives 0.0033 mV and 0.11 mV with a step of 91.2 uA. Before the fix 12
+samples missed here (next section).
 
-Every miss has the same shape. At the end of the acquire pulse the output lies within 3 mV, and
-at the falling edge of `acq` it jumps by 4 to 11 mV, after which the normal-mode loop pulls it
-back far too slowly for the window. Sample 24 after the step, for example, reads 2.96 mV just
-before `acq` falls, 13.91 mV 20 ns later, 11.98 mV at 1.0 us and 8.25 mV at the end of the run,
-still drifting (`settled_drift_mv` of -0.31 mV). These samples are kept here as misses.
+## The fast_hot misses and their fix
 
-A scratch copy of the bench that also saved the stage-1 and shunt-gate nodes, run over the same
-samples at fast_hot, shows where the jump appears. Across the falling edge of `acq` the
-differential shunt-gate voltage and the differential stage-1 collector voltage move by less
-than 1 mV, while the output and the differential stage-1 emitter voltage jump together (sample
-24 after the step: output 2.9 to 13.9 mV, emitters 0.4 to 9.7 mV, shunt gates 729.5 to
-730.5 mV). So the jump is not driven through the integrator's output but arrives at the load
-nodes directly when the acquire tails leave the stage-1 emitters. In sample 24 the shunt gates
-also sit 0.73 V apart to hold its step, and from there the normal-mode loop corrects much more
-slowly than its 3 us time constant.
+With the loop as it stood before this fix (stage-1 tails of two 10u/5u in series, 25 pF Miller
+capacitors, stage-2 loads on 500 ohm), 12 of the 30 samples at fast_hot missed 3 mV: samples 1,
+3, 4, 9, 13, 22, 23, 24, 25, 26, 28 and 29. The worst were sample 3 after enable (7.44 mV) and
+sample 24 after the step (10.35 mV), while tt and slow_cold held. In both of these the output
+jumped within 10 ns of the falling edge of `acq` (by 6.3 and 10.2 mV), and the normal-mode loop
+then pulled it back far more slowly than its time constant of about 3 us.
 
-A second scratch copy of sample 24 at fast_hot put 0 V sources in the two sense lines and saved the
-stage-1 common modes. The stage-1 base currents are not the cause: they change by under 0.01 uA
-differentially across the edge. What jumps is the stage-1 collector common mode, which falls by
-35 mV when the acquire tails and loads are steered away (2.386 V before the edge, 2.351 V after,
-and only 2.363 V another 1.2 us later, because the stage-1 common-mode loop crosses over near
-30 kHz). The Miller capacitors carry that step to both shunt gates as a common-mode step. With the
-shunt gates 0.73 V apart one shunt PMOS is nearly off, so a common-mode move of the gates changes
-the current of one side only and appears as a differential output step. The common-mode loop
-then restores the output common mode through the same unequal pair, which leaves the
-differential error for the slow normal-mode loop. The nominal die and the samples with a small
-raw offset keep both shunts conducting, which is why they recover.
+### What happens at the end of acquire
 
-So the misses need both a large raw offset and the 100 mV step, and two changes would each cut
-them: a collector common mode that does not move when acquire ends (acquire loads that track the
-acquire tails over corners, or a faster stage-1 common-mode loop), or more linear range in the
-shunt pair. Neither is made yet, and these samples stay listed as open.
+Scratch copies of the recovery deck of samples 3 and 24 at fast_hot, with more nodes saved,
+showed the cause. It is the shunt pair's headroom, together with an output common mode that
+has not settled when acquire ends.
+
+To hold the raw offset and the step, sample 24 needs its shunt gates 0.66 V apart. The shunt
+that carries more current then drops 0.91 V across its source resistor, so with the outputs at
+2.58 V it has only 0.11 V from source to drain and works in triode, while the other shunt has
+0.49 V and stays saturated. A move of the gate common mode then changes mainly the current of
+the saturated shunt, and the common-mode loop and the differential loop both act through that
+one device.
+
+In acquire the differential loop is fast and wins that contest, so the output common mode
+creeps toward its target and is still 6.9 mV short after the 300 ns pulse (2583.4 mV against
+2590.3 mV in normal mode). When `acq` falls, the differential loop becomes slow and the
+common-mode loop takes the outputs to the target within 20 ns. It can only do that through
+the saturated shunt, which raises one output by 12.3 mV and the other by 2.9 mV. That leaves a
+differential error of 9.4 mV, which the normal-mode loop has to remove through the same weak
+path. A scratch bench with a 900 ns pulse cut the common-mode shortfall to 2.7 mV and the
+error to 5 mV, which shows that the shortfall grows out of the acquire period and is not made
+at the edge.
+
+The stage-1 collector common mode also falls by 32 mV at the edge. Most of that is switch
+charge from the emitter short and the acquire tail switches, which the npn array passes on to
+the collectors. Removing it did not change the windows (see below).
+
+### Attempts
+
+All figures in this table come from scratch copies of the recovery deck of the named sample at
+fast_hot (schematic, run to 2 us after the step window). The first row is the loop before the
+fix and matches `make recovery-mismatch CORNER=fast_hot` for those samples.
+
+| Change | Sample 24 step_mv | Sample 3 enable_mv | Output CM (mV) | Result |
+|---|---|---|---|---|
+| none | 10.35 | 7.44 | 2590.3 | 12 of 30 miss |
+| load switches on `acq_n`, so that they open before the load dumps close | 10.37 | 7.44 | 2590.3 | no change |
+| 21u/0.5u NMOS dummy on each emitter, gate on `acq_b` | 10.72 | 7.01 | 2590.9 | collector kick halved, windows unchanged |
+| stage-1 bypass capacitors 0.5 pF instead of 2 pF | 14.23 | | 2589.7 | worse |
+| stage-2 loads on 333 ohm instead of 500 ohm | 0.37 | 0.32 | 2538.9 | both met |
+| stage-2 loads on 250 ohm | 0.58 | | 2514.8 | met |
+| stage-2 loads on 170 ohm | 0.77 | 0.61 | 2491.0 | met |
+
+The output CM is the mean output of sample 24 just before the step, in normal mode. The design
+failure notes "Acquire release charge was not the cause of the fast_hot misses" and "Smaller
+stage-1 bypass capacitors" give the first three attempts. A stronger common-mode amplifier
+(cmfb_amp source resistors at 0.4 kohm instead of 1.2 kohm, a scratch run only) brought
+sample 24 to 9.29 mV, so a faster common-mode loop alone does not help either.
+
+### The fix
+
+The stage-2 loads now have 333 ohm of degeneration (rppd 4u by 5.1u, was 7.7u). Their width is
+still four times that of the cmfb_amp diode, but their degeneration is now one sixth of its
+2 kohm, so they carry is2/2 at a slightly higher `cm_ctl`. The common-mode amplifier balances
+with its outputs about 50 mV below `vcmref`, which gives the shunt that carries the offset
+50 mV more from source to drain and keeps it out of triode at fast_hot. We chose 333 ohm as the
+smallest change that meets both windows on the two worst samples with margin. The lower
+values also pass but move the outputs further from `vcmref`.
+
+Note that the output common mode therefore no longer equals `vcmref`. The operating point of
+the conversion bench gives:
+
+| Corner | Output CM before (V) | Output CM after (V) |
+|---|---|---|
+| tt | 2.2010 | 2.1447 |
+| slow_cold | 1.8029 | 1.7427 |
+| fast_hot | 2.5994 | 2.5478 |
+
+At slow_cold the outputs come 60 mV closer to the quad, and the conversion bench (LO and RF
+running) still gives 19.16 dB there with no npn13G2 above 1.17 V from collector to emitter.
+
+### Checks after the fix
+
+Each row was run on the nominal die with `taskset -c 4-6 signoff sim signoff/eucos.toml BENCH
+--corner CORNER`, before the fix from an unchanged copy of the project and after it from the
+project itself. All figures are from the schematic.
+
+| Row | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| conversion_gain (dB) | 18.46 | 18.51 | 19.18 | 19.16 | 17.19 | 17.56 |
+| npn_vce (V) | 1.237 | 1.237 | 1.168 | 1.168 | 1.292 | 1.292 |
+| power (mW) | 34.14 | 34.11 | 30.20 | 30.17 | 37.93 | 37.89 |
+| passband droop (dB) | 0.315 | 0.327 | 0.267 | 0.261 | 0.289 | 0.396 |
+| bandwidth (MHz) | 22.76 | 22.65 | 27.68 | 27.80 | 20.71 | 20.60 |
+| acquire_corner (MHz) | 6.62 | 6.83 | 9.51 | 9.51 | 4.73 | 5.62 |
+| dm_margin_normal (deg) | 89.9 | 89.9 | 90.0 | 90.0 | 89.9 | 89.9 |
+| dm_margin_acquire (deg) | 82.1 | 82.0 | 85.1 | 85.1 | 81.4 | 80.1 |
+| cm_margin_normal (deg) | 75.1 | 70.8 | 82.1 | 78.9 | 77.5 | 71.1 |
+| cm_margin_acquire (deg) | 110.4 | 98.9 | 114.0 | 105.5 | 124.2 | 102.8 |
+| local_loop_margin (deg) | 67.1 | 67.0 | 74.6 | 74.7 | 61.9 | 61.9 |
+| recovery_enable (mV) | | 0.0031 | | 0.0033 | 0.0031 | 0.0033 |
+| recovery_step (mV) | | 0.051 | | 0.211 | 1.361 | 0.109 |
+| residual_offset, worst of 30 (mV) | | 1.353 | | 1.234 | | 1.450 |
+
+Blank cells were not run before the fix. The residual offset is the offset bench with
+`--samples 30`. The project row passband_fast_cold (fast_hot at -40 C and 3.0 V) gives
+0.523 dB against 0.515 dB before. The common-mode margins fall by 3 to 21 degrees, because the
+stage-2 loads now have more transconductance in the common-mode loop, and stay above the 65
+degrees that the architecture aims for. At fast_hot the normal-mode corner rises from 40.5 to
+47.6 kHz, which raises the droop to 0.40 dB. We take this to be the shunts' larger
+transconductance with more headroom, but have not checked it.
 
 ## Other corners
 
 The nominal die also runs at sf and fs (3.3 V, 27 C), where the old bench's operating point
 failed at sf. These were scratch runs with the two corners added to a copy of the configuration,
-without mismatch and without the tail.
+without mismatch and without the tail. They date from before the stage-1 tails were split into
+two devices and before the fix above, and have not been repeated.
 
 | Corner | Step (uA) | enable_mv | step_mv |
 |---|---|---|---|
