@@ -147,8 +147,9 @@ XM2P shp c1p is2 gnd sg13_hv_nmos w=320u l=1u ng=16 ; 0.2 mA, gm 2.8 mS near wea
 XM2N shn c1n is2 gnd sg13_hv_nmos w=320u l=1u ng=16
 * The load degeneration is 1/6 of the cmfb_amp diode's against a 4:1 width, so that the loads
 * carry is2/2 with cm_ctl slightly high and the output common mode sits about 50 mV below
-* vcmref. That keeps the shunt that carries the offset and the load step out of triode at
-* fast_hot, which otherwise turns the end of acquire into a differential jump.
+* vcmref. That gives the shunt that carries the offset and the load step twice the room from
+* source to drain at fast_hot, where it otherwise works in triode and the end of acquire turns
+* into a differential jump.
 XML2P shp cm_ctl s2p vcc sg13_hv_pmos w=60u l=0.6u ng=4 ; 4 times the cmfb_amp diode
 XRL2P vcc s2p gnd rppd w=4u l=5.1u ; 333 ohm
 XML2N shn cm_ctl s2n vcc sg13_hv_pmos w=60u l=0.6u ng=4

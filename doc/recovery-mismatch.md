@@ -235,10 +235,12 @@ sample 24 to 9.29 mV, so a faster common-mode loop alone does not help either.
 The stage-2 loads now have 333 ohm of degeneration (rppd 4u by 5.1u, was 7.7u). Their width is
 still four times that of the cmfb_amp diode, but their degeneration is now one sixth of its
 2 kohm, so they carry is2/2 at a slightly higher `cm_ctl`. The common-mode amplifier balances
-with its outputs about 50 mV below `vcmref`, which gives the shunt that carries the offset
-50 mV more from source to drain and keeps it out of triode at fast_hot. We chose 333 ohm as the
-smallest change that meets both windows on the two worst samples with margin. The lower
-values also pass but move the outputs further from `vcmref`.
+with its outputs about 50 mV below `vcmref`. The shunts then carry less standing current, so
+both their source drops and the outputs fall. In sample 24 after the step at fast_hot the shunt
+that carries more current now drops 0.83 V across its source resistor instead of 0.91 V and has
+0.24 V from source to drain instead of 0.11 V (same scratch deck as above, with the fix). We
+chose 333 ohm, the mildest of the three values tried, which meets both windows on the two worst
+samples with margin. The lower values also pass but move the outputs further from `vcmref`.
 
 Note that the output common mode therefore no longer equals `vcmref`. The operating point of
 the conversion bench gives:
