@@ -2,8 +2,7 @@
 
 The recovery rows are judged on the nominal die. This record runs the same recovery bench over
 30 fixed-seed mismatch samples at each locked corner, to show that the part recovers on every
-die. The samples are signoff's default draw, the same as in the residual-offset row (sample 12
-is the worst there as well).
+die. The samples are signoff's default draw, the same as in the residual-offset row.
 
 ## Bench
 
@@ -88,10 +87,8 @@ All 30 samples ran and every sample meets 3 mV. The worst are sample 23 after en
 and sample 28 after the step (1.29 mV). Against the settled output no sample exceeds 0.61 mV.
 The nominal die gives 0.0031 mV and 0.051 mV.
 
-In the windows the output still lies between the null that acquire found and the normal-mode
-null, which the loop reaches with its time constant of about 3 us. The two nulls differ by the
-offset of the acquire tails and loads, which is why most samples read larger against zero than
-against their settled output.
+Most samples (23 after enable and 20 after the step) read larger against zero than against
+their settled output, because the windows already carry most of the residual offset.
 
 ## slow_cold
 
