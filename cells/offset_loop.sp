@@ -145,15 +145,16 @@ XDMLN gnd acq_d dln vcc sg13_hv_pmos w=10u l=0.45u
 * stage 2
 XM2P shp c1p is2 gnd sg13_hv_nmos w=320u l=1u ng=16 ; 0.2 mA, gm 2.8 mS near weak inversion
 XM2N shn c1n is2 gnd sg13_hv_nmos w=320u l=1u ng=16
-* The load degeneration is 1/6 of the cmfb_amp diode's against a 4:1 width, so that the loads
-* carry is2/2 with cm_ctl slightly high and the output common mode sits about 50 mV below
-* vcmref. That gives the shunt that carries the offset and the load step twice the room from
-* source to drain at fast_hot, where it otherwise works in triode and the end of acquire turns
-* into a differential jump.
+* The load degeneration is about 1/6 of the cmfb_amp diode's against a 4:1 width, so that
+* the loads carry is2/2 with cm_ctl slightly high and the output common mode sits about 50 mV
+* below vcmref. That gives the shunt that carries the offset and the load step twice the room
+* from source to drain at fast_hot, where it otherwise works in triode and the end of acquire
+* turns into a differential jump. 5.1u left the function bench without an operating point at
+* slow_cold, 5.0u converges.
 XML2P shp cm_ctl s2p vcc sg13_hv_pmos w=60u l=0.6u ng=4 ; 4 times the cmfb_amp diode
-XRL2P vcc s2p gnd rppd w=4u l=5.1u ; 333 ohm
+XRL2P vcc s2p gnd rppd w=4u l=5.0u ; 325 ohm
 XML2N shn cm_ctl s2n vcc sg13_hv_pmos w=60u l=0.6u ng=4
-XRL2N vcc s2n gnd rppd w=4u l=5.1u
+XRL2N vcc s2n gnd rppd w=4u l=5.0u
 
 * Miller capacitors
 XRZP shp zp gnd rppd w=4u l=5.1u ; 333 ohm, about 1/g_m2
