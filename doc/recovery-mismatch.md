@@ -2,8 +2,7 @@
 
 The recovery rows are judged on the nominal die. This record runs the same recovery bench over
 30 fixed-seed mismatch samples at each locked corner, to show that the part recovers on every
-die. The samples are signoff's default draw, the same as in the residual-offset row (sample 12
-is the worst there as well).
+die. The samples are signoff's default draw, the same as in the residual-offset row.
 
 ## Bench
 
@@ -31,8 +30,9 @@ For this record the run goes on for 15 us after the step window (`--at tail=15u`
 output over its last 0.5 us is the settled output of the sample (`settled_mv`), and the two
 windows are also taken against it (`enable_settled_mv`, `step_settled_mv`), so that the
 residual offset is not counted as a recovery error. The settled output carries the step
-current divided by the DM loop's DC gain (69 dB at tt, so about 0.035 mV). At tt it lies 0.013
-to 0.060 mV above the offset bench's `offset_a_mv` of the same sample.
+current divided by the DM loop's DC gain. Before the fix below that gain was 69 dB at tt (about
+0.035 mV), and the settled output lay 0.013 to 0.060 mV above the offset bench's `offset_a_mv`
+of the same sample. Neither figure has been taken again since.
 
 The record is made by
 
@@ -44,167 +44,255 @@ with `CORNER=slow_cold` and `CORNER=fast_hot` for the other two corners. All fig
 the schematic. The figures in mV are the largest |differential output| in each window, and the
 settled output is signed.
 
+The tables below are for the offset loop with its stage-2 loads on 325 ohm, the fix described
+in the last section. The samples use the same seeds and device order as before the fix, since
+only a resistor length changed.
+
 ## tt
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 83.2088 | 0.8235 | 1.2297 | -2.1377 | 1.5440 | 1.0458 |
-| 2 | 83.0171 | 0.5291 | 0.7122 | -0.3813 | 0.1478 | 0.3309 |
-| 3 | 84.7870 | 0.2165 | 0.6978 | 0.9351 | 0.8287 | 0.2772 |
-| 4 | 82.6187 | 0.3695 | 0.6852 | -0.7428 | 0.4432 | 0.0680 |
-| 5 | 84.3334 | 0.0932 | 0.7044 | 0.3657 | 0.4589 | 1.0701 |
-| 6 | 83.3362 | 0.4548 | 0.5566 | 0.2384 | 0.6933 | 0.7951 |
-| 7 | 84.0918 | 0.5963 | 0.8341 | -1.4771 | 1.0362 | 0.7500 |
-| 8 | 84.6767 | 0.4651 | 0.4327 | -0.8415 | 0.4459 | 0.4751 |
-| 9 | 82.6376 | 0.5653 | 0.4780 | 0.6623 | 0.1062 | 0.2136 |
-| 10 | 88.3045 | 0.1043 | 0.0230 | 0.2485 | 0.1614 | 0.2716 |
-| 11 | 83.8553 | 0.2645 | 0.3475 | -0.7143 | 0.5334 | 0.4297 |
-| 12 | 84.4278 | 1.5484 | 1.2912 | 3.2952 | 2.0319 | 2.3187 |
-| 13 | 83.8735 | 0.0797 | 0.2262 | -0.7862 | 0.8326 | 0.6486 |
-| 14 | 84.6485 | 0.4986 | 0.3660 | 0.6773 | 0.2048 | 0.3636 |
-| 15 | 83.2598 | 0.3838 | 0.2742 | 1.7186 | 1.5559 | 1.6877 |
-| 16 | 83.2377 | 0.3731 | 0.2359 | -0.1014 | 0.2718 | 0.1345 |
-| 17 | 82.6032 | 0.4062 | 0.3810 | 0.2646 | 0.1416 | 0.1164 |
-| 18 | 82.5915 | 0.7038 | 0.6471 | 0.7836 | 0.0868 | 0.1586 |
-| 19 | 83.4500 | 0.1748 | 0.1225 | 0.7325 | 0.6454 | 0.8551 |
-| 20 | 83.0347 | 0.0497 | 0.0502 | 0.2873 | 0.2715 | 0.2766 |
-| 21 | 83.4973 | 0.5322 | 0.8998 | -1.4605 | 1.0931 | 0.6471 |
-| 22 | 82.9278 | 0.1405 | 0.0190 | 0.2402 | 0.3807 | 0.2592 |
-| 23 | 85.0264 | 1.2039 | 0.8028 | 0.3839 | 1.5877 | 1.1867 |
-| 24 | 83.4710 | 0.5626 | 0.2515 | -0.0286 | 0.5913 | 0.2229 |
-| 25 | 83.5938 | 0.4304 | 0.7296 | -0.8995 | 0.5575 | 0.1984 |
-| 26 | 84.0090 | 0.7754 | 0.7135 | 0.4823 | 0.2931 | 0.2312 |
-| 27 | 82.8470 | 0.5458 | 0.6420 | -0.1651 | 0.3807 | 0.4769 |
-| 28 | 83.4204 | 0.5374 | 1.1382 | 0.9564 | 1.4938 | 2.0947 |
-| 29 | 86.0334 | 0.4769 | 0.1066 | 0.8240 | 1.3009 | 0.9306 |
-| 30 | 83.1996 | 0.1010 | 0.1193 | -0.4924 | 0.5933 | 0.4359 |
+| 1 | 82.0721 | 0.6141 | 0.8152 | -1.1010 | 0.5591 | 0.3262 |
+| 2 | 81.9848 | 0.9447 | 0.8790 | -1.3024 | 0.4072 | 0.4808 |
+| 3 | 82.9141 | 0.3828 | 0.7957 | 0.5987 | 0.2437 | 0.1970 |
+| 4 | 81.7903 | 0.4484 | 0.4959 | -0.4287 | 0.0197 | 0.0672 |
+| 5 | 83.5453 | 0.4400 | 0.6427 | -0.7330 | 0.3365 | 0.1034 |
+| 6 | 82.8013 | 0.1858 | 0.1132 | -0.1546 | 0.0312 | 0.0471 |
+| 7 | 83.4284 | 0.3540 | 0.4292 | -0.4109 | 0.0772 | 0.0183 |
+| 8 | 83.8698 | 0.1193 | 0.1338 | -0.4826 | 0.4179 | 0.6164 |
+| 9 | 82.0856 | 0.3936 | 0.5025 | 0.2096 | 0.1841 | 0.2929 |
+| 10 | 87.4180 | 0.0754 | 0.1412 | 0.5185 | 0.4974 | 0.4258 |
+| 11 | 83.3830 | 0.0322 | 0.0853 | 0.3255 | 0.3577 | 0.2712 |
+| 12 | 83.3133 | 0.9093 | 0.8594 | 1.3263 | 0.4685 | 0.5287 |
+| 13 | 83.0426 | 0.1524 | 0.1345 | -0.4109 | 0.2990 | 0.3147 |
+| 14 | 84.0858 | 0.3244 | 0.4342 | 0.4095 | 0.0959 | 0.0247 |
+| 15 | 82.7672 | 0.3577 | 0.2977 | -0.5399 | 0.2078 | 0.2747 |
+| 16 | 82.3712 | 0.0822 | 0.1579 | -0.1221 | 0.0479 | 0.2799 |
+| 17 | 82.0719 | 0.5661 | 0.7206 | 0.4009 | 0.1652 | 0.3197 |
+| 18 | 81.9114 | 0.6943 | 0.8125 | 0.6949 | 0.0029 | 0.1176 |
+| 19 | 82.9797 | 0.2461 | 0.2711 | -0.5612 | 0.3590 | 0.3288 |
+| 20 | 82.2475 | 0.1226 | 0.0327 | -0.4290 | 0.3531 | 0.4617 |
+| 21 | 82.4453 | 0.1703 | 0.2658 | -0.1389 | 0.0314 | 0.1269 |
+| 22 | 82.1267 | 0.2937 | 0.0036 | -0.0406 | 0.2532 | 0.0412 |
+| 23 | 83.1929 | 1.2903 | 1.0964 | -0.7653 | 0.5250 | 0.3311 |
+| 24 | 82.0743 | 0.9454 | 0.6281 | 0.7472 | 0.1983 | 0.1328 |
+| 25 | 82.6937 | 0.1866 | 0.2608 | 0.0752 | 0.2618 | 0.3360 |
+| 26 | 83.4578 | 0.9310 | 1.0246 | 0.8131 | 0.1180 | 0.2116 |
+| 27 | 82.0046 | 0.6923 | 0.6117 | -0.4143 | 0.2779 | 0.1974 |
+| 28 | 82.0948 | 1.0781 | 1.2778 | -1.1397 | 0.0724 | 0.1381 |
+| 29 | 83.9464 | 0.5039 | 0.0724 | -0.0153 | 0.4887 | 0.0572 |
+| 30 | 82.4505 | 0.1886 | 0.1723 | 0.3628 | 0.1931 | 0.2153 |
 
-All 30 samples ran. The worst are sample 12, with 1.55 mV after enable and 1.29 mV after the
-step, and 2.03 and 2.32 mV against its settled output of 3.30 mV. Every sample meets 3 mV.
-The nominal die gives 0.0038 mV and 0.146 mV.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 23 after enable
+(1.29 mV) and sample 28 after the step (1.28 mV), and against the settled output no
+sample exceeds 0.62 mV. The nominal die gives 0.0031 mV and 0.058 mV with a step of 82.5 uA.
 
-Against the settled output the figures are larger for most samples. In the window the output
-still lies between the null that acquire found and the normal-mode null, which the loop
-reaches with its time constant of about 3 us, and the two nulls differ by the offset of the
-acquire tails and loads.
+Most samples (22 after enable and 20 after the step) read larger against zero than against
+their settled output, because the windows already carry most of the residual offset.
 
 ## slow_cold
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 75.3609 | 0.9025 | 0.9868 | -2.0127 | 1.2927 | 1.1885 |
-| 2 | 75.2238 | 0.3722 | 0.3355 | -0.2273 | 0.1448 | 0.1081 |
-| 3 | 76.1963 | 0.5302 | 0.5939 | 0.7665 | 0.2743 | 0.2002 |
-| 4 | 75.0790 | 0.3531 | 0.3473 | -0.6351 | 0.3266 | 0.3333 |
-| 5 | 77.0580 | 0.3333 | 0.4007 | 0.4321 | 0.7655 | 0.8329 |
-| 6 | 76.0160 | 0.1903 | 0.0680 | 0.3154 | 0.5057 | 0.3834 |
-| 7 | 76.9302 | 0.7026 | 0.7289 | -1.3982 | 0.8095 | 0.7746 |
-| 8 | 77.4327 | 0.2477 | 0.1264 | -0.8595 | 0.7074 | 0.8457 |
-| 9 | 75.3566 | 0.5105 | 0.6094 | 0.5043 | 0.0061 | 0.1050 |
-| 10 | 81.5030 | 0.0282 | 0.0253 | 0.2548 | 0.2550 | 0.2801 |
-| 11 | 76.6728 | 0.3316 | 0.2885 | -0.7416 | 0.4817 | 0.5248 |
-| 12 | 76.6976 | 1.3228 | 1.2542 | 3.2309 | 2.2018 | 2.2852 |
-| 13 | 76.3522 | 0.1668 | 0.0989 | -0.8960 | 0.8471 | 0.9213 |
-| 14 | 77.7197 | 0.0920 | 0.1536 | 0.5528 | 0.5258 | 0.4601 |
-| 15 | 76.0537 | 0.3180 | 0.3421 | 1.8349 | 1.7478 | 1.7259 |
-| 16 | 75.7362 | 0.1266 | 0.0165 | -0.1100 | 0.0166 | 0.1265 |
-| 17 | 75.3275 | 0.3268 | 0.4131 | 0.1376 | 0.1892 | 0.2755 |
-| 18 | 75.1537 | 0.5571 | 0.6116 | 0.6052 | 0.0510 | 0.0064 |
-| 19 | 76.3531 | 0.1903 | 0.2428 | 0.8012 | 0.7017 | 0.6445 |
-| 20 | 75.5071 | 0.0606 | 0.0965 | 0.2415 | 0.2035 | 0.1674 |
-| 21 | 75.7453 | 0.6154 | 0.6348 | -1.4817 | 1.0101 | 0.9802 |
-| 22 | 75.3902 | 0.0289 | 0.0741 | 0.2761 | 0.2861 | 0.2345 |
-| 23 | 76.5053 | 0.5135 | 0.4735 | 0.6676 | 1.1810 | 1.1411 |
-| 24 | 75.2723 | 0.2111 | 0.1617 | -0.2272 | 0.4383 | 0.3889 |
-| 25 | 75.8321 | 0.4427 | 0.4147 | -0.8927 | 0.5287 | 0.5542 |
-| 26 | 76.8272 | 0.7152 | 0.8741 | 0.2288 | 0.4864 | 0.6452 |
-| 27 | 75.1737 | 0.3745 | 0.3414 | -0.0131 | 0.3614 | 0.3283 |
-| 28 | 75.3521 | 0.5238 | 0.6381 | 1.2979 | 1.8217 | 1.9361 |
-| 29 | 77.4853 | 0.0657 | 0.1832 | 0.8598 | 0.9113 | 1.0430 |
-| 30 | 75.6650 | 0.0653 | 0.1075 | -0.5288 | 0.5415 | 0.4883 |
+| 1 | 75.2332 | 0.5742 | 0.5432 | -0.9461 | 0.4234 | 0.4538 |
+| 2 | 75.1196 | 0.6611 | 0.4892 | -1.1817 | 0.5823 | 0.7770 |
+| 3 | 76.0362 | 0.1151 | 0.6560 | 0.4338 | 0.3565 | 0.2222 |
+| 4 | 75.0043 | 0.3011 | 0.1626 | -0.3217 | 0.0260 | 0.1786 |
+| 5 | 77.0417 | 0.6199 | 0.5117 | -0.6700 | 0.0623 | 0.1780 |
+| 6 | 76.0047 | 0.1634 | 0.3354 | -0.0470 | 0.2104 | 0.3824 |
+| 7 | 76.9091 | 0.6268 | 0.4308 | -0.3019 | 0.3249 | 0.1289 |
+| 8 | 77.4122 | 0.2646 | 0.5073 | -0.4473 | 0.7119 | 0.9546 |
+| 9 | 75.3213 | 0.4970 | 0.7127 | 0.1164 | 0.3805 | 0.5962 |
+| 10 | 81.5180 | 0.4621 | 0.0475 | 0.4625 | 0.9246 | 0.5100 |
+| 11 | 76.6681 | 0.2477 | 0.0906 | 0.3244 | 0.5722 | 0.2612 |
+| 12 | 76.6431 | 0.5141 | 0.6630 | 1.1544 | 0.7127 | 0.5508 |
+| 13 | 76.2901 | 0.0301 | 0.1976 | -0.4486 | 0.4787 | 0.6463 |
+| 14 | 77.7459 | 0.5882 | 0.0454 | 0.2763 | 0.8644 | 0.2577 |
+| 15 | 76.0548 | 0.5769 | 0.2834 | -0.5267 | 0.0502 | 0.2727 |
+| 16 | 75.6664 | 0.1020 | 0.3895 | -0.0983 | 0.2003 | 0.4879 |
+| 17 | 75.2946 | 0.4032 | 0.7186 | 0.2938 | 0.1094 | 0.4247 |
+| 18 | 75.0948 | 0.4933 | 0.7720 | 0.5282 | 0.0376 | 0.2438 |
+| 19 | 76.3636 | 0.1033 | 0.0814 | -0.5364 | 0.4839 | 0.6178 |
+| 20 | 75.4534 | 0.2528 | 0.0641 | -0.4691 | 0.2488 | 0.5332 |
+| 21 | 75.6370 | 0.1010 | 0.0141 | -0.1110 | 0.0148 | 0.1251 |
+| 22 | 75.3264 | 0.4080 | 0.0493 | -0.0352 | 0.3728 | 0.0845 |
+| 23 | 76.3712 | 1.0357 | 0.7496 | -0.5334 | 0.5023 | 0.2162 |
+| 24 | 75.1476 | 0.9645 | 0.8627 | 0.6164 | 0.3481 | 0.2463 |
+| 25 | 75.7525 | 0.0495 | 0.0776 | 0.1212 | 0.1707 | 0.0487 |
+| 26 | 76.8101 | 1.0788 | 1.2447 | 0.6043 | 0.4745 | 0.6404 |
+| 27 | 75.0888 | 0.5301 | 0.3075 | -0.2870 | 0.2432 | 0.0205 |
+| 28 | 75.2233 | 0.8540 | 0.8325 | -0.8909 | 0.0415 | 0.0649 |
+| 29 | 77.3313 | 1.3862 | 0.3565 | -0.0146 | 1.3716 | 0.3419 |
+| 30 | 75.5967 | 0.0294 | 0.1583 | 0.3453 | 0.3747 | 0.2093 |
 
-All 30 samples ran and every sample meets 3 mV. The worst is again sample 12, with 1.32 mV after
-enable and 1.25 mV after the step (2.20 and 2.29 mV against its settled output). The nominal die
-gives 0.0042 mV and 0.045 mV with a step of 75.7 uA.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 29 after enable
+(1.39 mV) and sample 26 after the step (1.24 mV), and against the settled output no
+sample exceeds 1.37 mV. The nominal die gives 0.0032 mV and 0.217 mV with a step of 75.7 uA.
 
 ## fast_hot
 
 | Sample | Step (uA) | enable_mv | step_mv | Settled (mV) | enable vs settled (mV) | step vs settled (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 97.5971 | 0.6179 | 4.2312 | -0.9371 | 1.5551 | 5.1683 |
-| 2 | 96.7407 | 0.5875 | 1.0730 | -0.3384 | 0.2491 | 1.4114 |
-| 3 | 102.3630 | 3.6837 | 0.7290 | 1.0938 | 4.7775 | 0.4182 |
-| 4 | 95.6105 | 0.4677 | 1.8443 | -0.5004 | 0.9681 | 2.3447 |
-| 5 | 96.9656 | 0.7233 | 2.0496 | 0.5852 | 0.1381 | 1.4644 |
-| 6 | 95.0626 | 0.0513 | 0.4709 | 0.2628 | 0.2220 | 0.2081 |
-| 7 | 95.9341 | 0.6070 | 0.2739 | -1.4564 | 1.0091 | 1.3385 |
-| 8 | 97.5775 | 0.5914 | 0.7744 | -0.6913 | 0.1427 | 1.4656 |
-| 9 | 94.1558 | 1.1155 | 1.3936 | 0.8878 | 0.2276 | 0.5057 |
-| 10 | 101.0557 | 0.6950 | 0.2147 | 0.2705 | 0.9656 | 0.0592 |
-| 11 | 94.8710 | 0.5609 | 0.3346 | -0.6573 | 0.1247 | 0.3785 |
-| 12 | 98.8243 | 1.4503 | 3.2857 | 3.4224 | 2.2357 | 0.1471 |
-| 13 | 96.9373 | 0.8601 | 2.7668 | -0.2836 | 1.1438 | 3.0505 |
-| 14 | 96.1534 | 0.0691 | 0.3992 | 0.7991 | 0.8682 | 0.4632 |
-| 15 | 94.6334 | 0.4062 | 0.1826 | 1.6029 | 2.0090 | 1.6390 |
-| 16 | 96.1599 | 0.7716 | 0.5904 | -0.0265 | 0.7451 | 0.6169 |
-| 17 | 93.8433 | 0.2772 | 0.5046 | 0.4025 | 0.1353 | 0.1021 |
-| 18 | 94.6387 | 0.5597 | 1.0077 | 0.9771 | 0.4723 | 0.0306 |
-| 19 | 94.6303 | 0.5240 | 0.6403 | 0.7141 | 0.2033 | 0.0774 |
-| 20 | 95.9110 | 0.9163 | 0.1282 | 0.3517 | 1.2680 | 0.2517 |
-| 21 | 97.0338 | 0.5225 | 2.7981 | -0.7892 | 1.3118 | 3.5874 |
-| 22 | 95.9316 | 1.4808 | 0.0654 | 0.2137 | 1.6945 | 0.2791 |
-| 23 | 103.0068 | 4.9186 | 0.2271 | 0.1505 | 5.0691 | 0.3775 |
-| 24 | 99.8701 | 3.6321 | 11.9749 | 8.2883 | 5.0725 | 3.6866 |
-| 25 | 97.0398 | 0.6647 | 2.8237 | -0.3220 | 0.9867 | 3.1457 |
-| 26 | 95.4114 | 1.4120 | 1.8616 | 0.8159 | 0.5961 | 1.0457 |
-| 27 | 95.5956 | 0.9692 | 0.1910 | -0.2579 | 0.7113 | 0.0812 |
-| 28 | 98.6346 | 0.6998 | 5.4113 | 2.1007 | 1.4107 | 3.3106 |
-| 29 | 104.1263 | 5.0810 | 0.2023 | 0.7901 | 5.8711 | 0.9924 |
-| 30 | 95.5410 | 0.3675 | 0.4076 | -0.4147 | 0.0699 | 0.8223 |
+| 1 | 91.1520 | 0.6261 | 1.0726 | -1.2114 | 0.6821 | 0.1637 |
+| 2 | 90.7960 | 1.1251 | 1.2056 | -1.3821 | 0.2999 | 0.2037 |
+| 3 | 92.3808 | 0.3623 | 0.9290 | 0.7519 | 0.4440 | 0.1771 |
+| 4 | 90.4574 | 0.5517 | 0.8667 | -0.5037 | 0.0480 | 0.3630 |
+| 5 | 91.9381 | 0.4986 | 0.8911 | -0.7655 | 0.3153 | 0.1255 |
+| 6 | 91.4046 | 0.2662 | 0.4501 | -0.2322 | 0.0340 | 0.2179 |
+| 7 | 91.9858 | 0.3686 | 0.5727 | -0.5039 | 0.1708 | 0.0688 |
+| 8 | 92.5036 | 0.1249 | 0.1086 | -0.4809 | 0.4171 | 0.4285 |
+| 9 | 90.7045 | 0.4832 | 0.3375 | 0.3209 | 0.1623 | 0.0165 |
+| 10 | 95.9016 | 0.1548 | 0.1333 | 0.5768 | 0.4757 | 0.5039 |
+| 11 | 91.9456 | 0.0329 | 0.0399 | 0.3269 | 0.3285 | 0.3267 |
+| 12 | 91.9742 | 1.0971 | 0.9411 | 1.4852 | 0.4369 | 0.6190 |
+| 13 | 92.0302 | 0.1000 | 0.3106 | -0.3510 | 0.2975 | 0.0509 |
+| 14 | 92.4949 | 0.5836 | 0.6057 | 0.5282 | 0.0553 | 0.0775 |
+| 15 | 91.2837 | 0.3577 | 0.3592 | -0.5379 | 0.2112 | 0.2057 |
+| 16 | 91.0194 | 0.0965 | 0.0179 | -0.1262 | 0.0401 | 0.1258 |
+| 17 | 90.5283 | 0.7096 | 0.7281 | 0.5053 | 0.2044 | 0.2228 |
+| 18 | 90.4243 | 0.8533 | 0.8507 | 0.8580 | 0.0094 | 0.0076 |
+| 19 | 91.4256 | 0.3108 | 0.5118 | -0.5618 | 0.2944 | 0.0594 |
+| 20 | 90.9452 | 0.1131 | 0.0551 | -0.3752 | 0.3086 | 0.3699 |
+| 21 | 91.1301 | 0.2218 | 0.5534 | -0.1475 | 0.0743 | 0.4059 |
+| 22 | 90.9900 | 0.3769 | 0.0576 | -0.0375 | 0.3394 | 0.0202 |
+| 23 | 92.4043 | 1.7208 | 1.4111 | -0.9606 | 0.7602 | 0.4505 |
+| 24 | 91.0755 | 1.0801 | 0.3827 | 0.8838 | 0.1964 | 0.5598 |
+| 25 | 91.7234 | 0.1851 | 0.5980 | 0.0514 | 0.2366 | 0.6495 |
+| 26 | 92.1282 | 1.0956 | 0.9454 | 1.0269 | 0.0686 | 0.0885 |
+| 27 | 90.7381 | 0.8761 | 0.9162 | -0.5094 | 0.3667 | 0.4068 |
+| 28 | 91.1678 | 1.2100 | 1.6748 | -1.3382 | 0.1546 | 0.3366 |
+| 29 | 92.9170 | 0.3793 | 0.0350 | -0.0261 | 0.3532 | 0.0611 |
+| 30 | 91.2276 | 0.2123 | 0.1530 | 0.3857 | 0.1914 | 0.2641 |
 
-All 30 samples ran, but 7 of them miss 3 mV in at least one window: samples 3, 23, 24 and 29
-after enable (up to 5.08 mV, sample 29), and samples 1, 12, 24 and 28 after the step (up to
-11.97 mV, sample 24). The nominal die meets both (0.0035 mV and 0.61 mV with a step of
-95.5 uA), so the rows, which are judged on the nominal die, still pass.
+All 30 samples ran and every sample meets 3 mV. The worst are sample 23 after enable
+(1.72 mV) and sample 28 after the step (1.67 mV), and against the settled output no
+sample exceeds 0.76 mV. The nominal die gives 0.0033 mV and 0.101 mV with a step of 91.2 uA.
+Before the fix 12 samples missed here (next section).
 
-Every miss has the same shape. At the end of the acquire pulse the output lies within 3 mV, and
-at the falling edge of `acq` it jumps by 4 to 11 mV, after which the normal-mode loop pulls it
-back far too slowly for the window. Sample 24 after the step, for example, reads 2.96 mV just
-before `acq` falls, 13.91 mV 20 ns later, 11.98 mV at 1.0 us and 8.25 mV at the end of the run,
-still drifting (`settled_drift_mv` of -0.31 mV). These samples are kept here as misses.
+## The fast_hot misses and their fix
 
-A scratch copy of the bench that also saved the stage-1 and shunt-gate nodes, run over the same
-samples at fast_hot, shows where the jump appears. Across the falling edge of `acq` the
-differential shunt-gate voltage and the differential stage-1 collector voltage move by less
-than 1 mV, while the output and the differential stage-1 emitter voltage jump together (sample
-24 after the step: output 2.9 to 13.9 mV, emitters 0.4 to 9.7 mV, shunt gates 729.5 to
-730.5 mV). So the jump is not driven through the integrator's output but arrives at the load
-nodes directly when the acquire tails leave the stage-1 emitters. In sample 24 the shunt gates
-also sit 0.73 V apart to hold its step, and from there the normal-mode loop corrects much more
-slowly than its 3 us time constant.
+With the loop as it stood before this fix (stage-1 tails of two 10u/5u in series, 25 pF Miller
+capacitors, stage-2 loads on 500 ohm), 12 of the 30 samples at fast_hot missed 3 mV: samples 1,
+3, 4, 9, 13, 22, 23, 24, 25, 26, 28 and 29. The worst were sample 3 after enable (7.44 mV) and
+sample 24 after the step (10.35 mV), while tt and slow_cold held. In both of these the output
+jumped within 10 ns of the falling edge of `acq` (by 6.3 and 10.2 mV), and the normal-mode loop
+then pulled it back far more slowly than its time constant of about 3 us.
 
-A second scratch copy of sample 24 at fast_hot put 0 V sources in the two sense lines and saved the
-stage-1 common modes. The stage-1 base currents are not the cause: they change by under 0.01 uA
-differentially across the edge. What jumps is the stage-1 collector common mode, which falls by
-35 mV when the acquire tails and loads are steered away (2.386 V before the edge, 2.351 V after,
-and only 2.363 V another 1.2 us later, because the stage-1 common-mode loop crosses over near
-30 kHz). The Miller capacitors carry that step to both shunt gates as a common-mode step. With the
-shunt gates 0.73 V apart one shunt PMOS is nearly off, so a common-mode move of the gates changes
-the current of one side only and appears as a differential output step. The common-mode loop
-then restores the output common mode through the same unequal pair, which leaves the
-differential error for the slow normal-mode loop. The nominal die and the samples with a small
-raw offset keep both shunts conducting, which is why they recover.
+### What happens at the end of acquire
 
-So the misses need both a large raw offset and the 100 mV step, and two changes would each cut
-them: a collector common mode that does not move when acquire ends (acquire loads that track the
-acquire tails over corners, or a faster stage-1 common-mode loop), or more linear range in the
-shunt pair. Neither is made yet, and these samples stay listed as open.
+Scratch copies of the recovery deck of samples 3 and 24 at fast_hot, with more nodes saved,
+showed the cause. It is the shunt pair's headroom, together with an output common mode that
+has not settled when acquire ends.
+
+To hold the raw offset and the step, sample 24 needs its shunt gates 0.66 V apart. The shunt
+that carries more current then drops 0.91 V across its source resistor, so with the outputs at
+2.58 V it has only 0.11 V from source to drain and works in triode, while the other shunt has
+0.49 V and stays saturated. A move of the gate common mode then changes mainly the current of
+the saturated shunt, and the common-mode loop and the differential loop both act through that
+one device.
+
+In acquire the differential loop is fast and wins that contest, so the output common mode
+creeps toward its target and is still 6.9 mV short after the 300 ns pulse (2583.4 mV against
+2590.3 mV in normal mode). When `acq` falls, the differential loop becomes slow and the
+common-mode loop takes the outputs to the target within 20 ns. It can only do that through
+the saturated shunt, which raises one output by 12.3 mV and the other by 2.9 mV. That leaves a
+differential error of 9.4 mV, which the normal-mode loop has to remove through the same weak
+path. A scratch bench with a 900 ns pulse cut the common-mode shortfall to 2.7 mV and the
+error to 5 mV, which shows that the shortfall grows out of the acquire period and is not made
+at the edge.
+
+The stage-1 collector common mode also falls by 32 mV at the edge. Most of that is switch
+charge from the emitter short and the acquire tail switches, which the npn array passes on to
+the collectors. Removing it did not change the windows (see below).
+
+### Attempts
+
+All figures in this table come from scratch copies of the recovery deck of the named sample at
+fast_hot (schematic, run to 2 us after the step window). The first row is the loop before the
+fix and matches `make recovery-mismatch CORNER=fast_hot` for those samples.
+
+| Change | Sample 24 step_mv | Sample 3 enable_mv | Output CM (mV) | Result |
+|---|---|---|---|---|
+| none | 10.35 | 7.44 | 2590.3 | 12 of 30 miss |
+| load switches on `acq_n`, so that they open before the load dumps close | 10.37 | 7.44 | 2590.3 | no change |
+| 21u/0.5u NMOS dummy on each emitter, gate on `acq_b` | 10.72 | 7.01 | 2590.9 | collector kick halved, windows unchanged |
+| stage-1 bypass capacitors 0.5 pF instead of 2 pF | 14.23 | | 2589.7 | worse |
+| stage-2 loads on 333 ohm instead of 500 ohm | 0.37 | 0.32 | 2538.9 | both met |
+| stage-2 loads on 250 ohm | 0.58 | | 2514.8 | met |
+| stage-2 loads on 170 ohm | 0.77 | 0.61 | 2491.0 | met |
+
+The output CM is the mean output of sample 24 just before the step, in normal mode. The design
+failure notes "Acquire release charge was not the cause of the fast_hot misses" and "Smaller
+stage-1 bypass capacitors" give the first three attempts. A stronger common-mode amplifier
+(cmfb_amp source resistors at 0.4 kohm instead of 1.2 kohm, a scratch run only) brought
+sample 24 to 9.29 mV, so a faster common-mode loop alone does not help either.
+
+### The fix
+
+The stage-2 loads now have 325 ohm of degeneration (rppd 4u by 5.0u, was 7.7u). Their width is
+still four times that of the cmfb_amp diode, but their degeneration is now about one sixth of
+its 2 kohm, so they carry is2/2 at a slightly higher `cm_ctl`. The common-mode amplifier balances
+with its outputs about 50 mV below `vcmref`. The shunts then carry less standing current, so
+both their source drops and the outputs fall. In sample 24 after the step at fast_hot the shunt
+that carries more current now drops 0.83 V across its source resistor instead of 0.91 V and has
+0.24 V from source to drain instead of 0.11 V (same scratch deck as above, with 333 ohm). We
+chose 333 ohm, the mildest of the three values tried, which meets both windows on the two worst
+samples with margin. The lower values also pass but move the outputs further from `vcmref`.
+With 5.1u, however, the function bench found no operating point at slow_cold (design failure
+note "Function bench operating point at slow_cold with the stage-2 loads on 333 ohm"), so the
+loads are drawn at 5.0u, and every figure below is for 325 ohm.
+
+Note that the output common mode therefore no longer equals `vcmref`. The operating point of
+the conversion bench gives:
+
+| Corner | Output CM before (V) | Output CM after (V) |
+|---|---|---|
+| tt | 2.2010 | 2.1426 |
+| slow_cold | 1.8029 | 1.7404 |
+| fast_hot | 2.5994 | 2.5459 |
+
+At slow_cold the outputs come 63 mV closer to the quad. The conversion bench (LO and RF
+running) still gives 19.16 dB there with no npn13G2 above 1.17 V from collector to emitter, and
+the function bench gives 19.12 dB (`signoff sim signoff/eucos.toml function --corner
+slow_cold`).
+
+### Checks after the fix
+
+Each row was run on the nominal die with `taskset -c 4-6 signoff sim signoff/eucos.toml BENCH
+--corner CORNER`, before the fix from an unchanged copy of the project and after it from the
+project itself. All figures are from the schematic.
+
+| Row | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| conversion_gain (dB) | 18.46 | 18.51 | 19.18 | 19.16 | 17.19 | 17.56 |
+| npn_vce (V) | 1.237 | 1.237 | 1.168 | 1.168 | 1.292 | 1.292 |
+| power (mW) | 34.14 | 34.10 | 30.20 | 30.17 | 37.93 | 37.89 |
+| passband droop (dB) | 0.315 | 0.327 | 0.267 | 0.260 | 0.289 | 0.398 |
+| bandwidth (MHz) | 22.76 | 22.64 | 27.68 | 27.80 | 20.71 | 20.59 |
+| acquire_corner (MHz) | 6.62 | 6.84 | 9.51 | 9.51 | 4.73 | 5.63 |
+| dm_margin_normal (deg) | 89.9 | 89.9 | 90.0 | 90.0 | 89.9 | 89.9 |
+| dm_margin_acquire (deg) | 82.1 | 82.0 | 85.1 | 85.1 | 81.4 | 80.1 |
+| cm_margin_normal (deg) | 75.1 | 70.6 | 82.1 | 78.8 | 77.5 | 70.9 |
+| cm_margin_acquire (deg) | 110.4 | 98.5 | 114.0 | 105.2 | 124.2 | 102.3 |
+| local_loop_margin (deg) | 67.1 | 67.0 | 74.6 | 74.7 | 61.9 | 61.9 |
+| recovery_enable (mV) |  | 0.0031 |  | 0.0032 | 0.0031 | 0.0033 |
+| recovery_step (mV) |  | 0.058 |  | 0.217 | 1.361 | 0.101 |
+| residual_offset, worst of 30 (mV) |  | 1.353 |  | 1.234 |  | 1.450 |
+
+Blank cells were not run before the fix. The residual offset is the offset bench with
+`--samples 30`. The project row passband_fast_cold (fast_hot at -40 C and 3.0 V) gives
+0.523 dB against 0.515 dB before. The common-mode margins fall by 3 to 22 degrees, because the
+stage-2 loads now have more transconductance in the common-mode loop, and stay above the 65
+degrees that the architecture aims for. At fast_hot the normal-mode corner rises from 40.5 to
+47.6 kHz, which raises the droop to 0.40 dB. We take this to be the shunts' larger
+transconductance with more headroom, but have not checked it.
 
 ## Other corners
 
 The nominal die also runs at sf and fs (3.3 V, 27 C), where the old bench's operating point
 failed at sf. These were scratch runs with the two corners added to a copy of the configuration,
-without mismatch and without the tail.
+without mismatch and without the tail. They date from before the stage-1 tails were split into
+two devices and before the fix above, and have not been repeated.
 
 | Corner | Step (uA) | enable_mv | step_mv |
 |---|---|---|---|
