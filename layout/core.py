@@ -856,7 +856,7 @@ def draw_offset_loop(canvas, kit, x_field, y_rows, x_caps, y_caps, x_small, y_sm
     steer_p_w, steer_p_l = 10.0, 0.45
     m2_w, m2_l, m2_ng = 320.0, 1.0, 16  # ng of each half of a side
     ml2_w, ml2_l, ml2_ng = 60.0, 0.6, 4  # ng of each half of a side
-    rl2_w, rl2_l = 4.0, 7.7
+    rl2_w, rl2_l = 4.0, 5.0
     rz_w, rz_l = 4.0, 5.1
     miller_w = 129.1
     reset_w, reset_l = 2.0, 0.45
