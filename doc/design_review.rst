@@ -154,7 +154,8 @@ runs its 30 samples at all three corners, and a row on the margin of every local
    * - R19
      - A fault planted in a drawn block's schematic no longer reaches the extracted netlist.
      - blocking
-     - FIX_R19
+     - the acquire fault patches the top level, which is never extracted; the layout fault
+       patches layout/core.py and is rebuilt by make layout
      - faults check of both configurations
    * - R20
      - CI's 30 minutes were spent by the models configuration alone.

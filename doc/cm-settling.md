@@ -1,7 +1,7 @@
 # Output common-mode settling
 
-The output common mode is held at VCC - 1.1 V by `cmfb_amp`, which compares the output average
-with `vcmref` and drives the stage-2 PMOS loads of the offset loop through `cm_ctl`. The stage-2
+The output common mode is held near `vcmref` (VCC - 1.1 V) by `cmfb_amp`, which compares the output
+average with `vcmref` and drives the stage-2 PMOS loads of the offset loop through `cm_ctl`. The stage-2
 outputs are the shunt gates, so the loop closes through the shunt pair onto the load nodes. In
 normal mode its gain is about 40 dB at low frequency and crosses over near 13.5 MHz with 75 deg
 of margin at tt (stability bench).
@@ -12,7 +12,7 @@ The loop gain has a shelf of about 9 dB between 3 kHz and 100 kHz in normal mode
 10 kHz followed by a zero near 30 kHz (29 deg of phase lag at the bottom of the dip). It comes from the interaction with the stage-1
 common-mode loop, which holds the stage-1 collectors through `load_cm` and the load gates.
 Below that loop's crossover (30 kHz in normal mode at tt) the collectors stand still in common
-mode, so the two 20 pF Miller capacitors load the shunt gates as if they were grounded. Above
+mode, so the two Miller capacitors load the shunt gates as if they were grounded. Above
 it the collectors follow the shunt gates and the Miller capacitors drop out of the common-mode
 path. In acquire mode the stage-1 loop crosses over at 1.5 MHz and the shelf turns into a plain
 pole near 15 kHz.
@@ -52,3 +52,8 @@ python3 -m eucos_meas.cm_settling build/cm-settling/spec/recovery/tt_t_step_45u/
 ```
 
 The second command needs matplotlib for the plot, which `make plots` installs.
+
+The figures in this note were taken before the Miller capacitors went from 20 to 25 pF and the
+stage-2 load degeneration from 500 to 325 ohm. The second change leaves the outputs about 60 mV
+below `vcmref` and moves the CM margins by a few degrees. The settling was not
+rerun since.
