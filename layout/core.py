@@ -239,6 +239,27 @@ class Npn:
         self.canvas.box("m1", x, y - 0.25, ring_x, y + 0.25)
 
 
+def mirrored_rows(c, kit, columns, rows, side, top, middle, bottom, ring):
+    """Npn13G2 rows of one common-centroid group. A flipped row meets its unflipped neighbour on the
+    middle buses (bases and emitters), and each row's collectors leave on the outside."""
+    for row_y, flip, pattern in rows:
+        for x, kind in zip(columns, pattern):
+            device = Npn(c, kit, x, row_y, flip)
+            if kind == "D":
+                device.tie_off(ring[0] if x == columns[0] else ring[2])
+                continue
+            collector, base, emitter = side[kind]
+            if flip:
+                device.collector(bottom[collector], "m5")
+                device.base(middle[base], "m3")
+                device.emitter(middle[emitter], "m3")
+            else:
+                device.collector(top[collector], "m3")
+                device.base(middle[base], "m5")
+                device.emitter(middle[emitter], "m5")
+    ptap_ring(c, *ring)
+
+
 def draw_gilbert(canvas, kit, x0, y0):
     """Draws the Gilbert half with its lower left corner near (x0, y0); returns its port boxes."""
     ports = []
@@ -284,22 +305,8 @@ def draw_gilbert(canvas, kit, x0, y0):
     # both rows meet on the middle buses and the collectors leave on the outside.
     side = {"A": ("qe1", "rfb", "e1"), "B": ("qe2", "b2", "e2")}
     ring_ip = (x_npn - 5.35, y_row2 - 5.8, x_right_npn + 2.0, y_row1 + 5.8)
-    for y, flip, pattern in [(y_row1, False, "DABBAABBAD"), (y_row2, True, "DBAABBAABD")]:
-        for x, kind in zip(columns, pattern):
-            device = Npn(c, kit, x, y, flip)
-            if kind == "D":
-                device.tie_off(ring_ip[0] if x == columns[0] else ring_ip[2])
-                continue
-            collector, base, emitter = side[kind]
-            if flip:
-                device.collector(bottom[collector], "m5")
-                device.base(middle[base], "m3")
-                device.emitter(middle[emitter], "m3")
-            else:
-                device.collector(top[collector], "m3")
-                device.base(middle[base], "m5")
-                device.emitter(middle[emitter], "m5")
-    ptap_ring(c, *ring_ip)
+    mirrored_rows(c, kit, columns, [(y_row1, False, "DABBAABBAD"), (y_row2, True, "DBAABBAABD")],
+                  side, top, middle, bottom, ring_ip)
 
     # qe risers right of the pair
     for net, x in [("qe1", x_right_npn + 3.5), ("qe2", x_right_npn + 5.5)]:
@@ -801,22 +808,8 @@ def npn_pairs(loop, x0, y0, patterns):
         bottom = {"c1n": loop.bus("c1n", y_row2 - 2.5, 1.0), "c1p": loop.bus("c1p", y_row2 - 4.1, 1.0)}
         top = {"c1p": loop.bus("c1p", y_row1 + 3.0, 1.0), "c1n": loop.bus("c1n", y_row1 + 4.6, 1.0)}
         ring = (columns[0] - 5.35, y_row2 - 5.8, columns[-1] + 5.35, y_row1 + 5.8)
-        for row_y, flip, pattern in [(y_row1, False, upper), (y_row2, True, lower)]:
-            for x, kind in zip(columns, pattern):
-                device = Npn(c, kit, x, row_y, flip)
-                if kind == "D":
-                    device.tie_off(ring[0] if x == columns[0] else ring[2])
-                    continue
-                collector, base, emitter = side[kind]
-                if flip:
-                    device.collector(bottom[collector], "m5")
-                    device.base(middle[base], "m3")
-                    device.emitter(middle[emitter], "m3")
-                else:
-                    device.collector(top[collector], "m3")
-                    device.base(middle[base], "m5")
-                    device.emitter(middle[emitter], "m5")
-        ptap_ring(c, *ring)
+        mirrored_rows(c, kit, columns, [(y_row1, False, upper), (y_row2, True, lower)],
+                      side, top, middle, bottom, ring)
         # ring to ground, level with the lower row where no bus runs
         c.stack("m1", "m4", ring[0], y_row2 - 0.25, ring[0] + 0.5, y_row2 + 0.25)
         loop.bus("gnd", y_row2, BUS_WIDTH).reach(ring[0] + 0.5)
