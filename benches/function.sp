@@ -1,10 +1,6 @@
 EUCOS whole circuit from enable, LO and RF running
 .include ../cells/eucos.sp
 
-* KLU: the extracted core's coupling capacitors make the default sparse solver 5 to 15 times
-* slower at 10 ps steps. The gain at tt is the same to 0.0001 dB.
-.option klu
-
 * supply and bias
 Vvcc vcc 0 {vdd}
 Iref vcc iref 50u

@@ -160,9 +160,10 @@ runs its 30 samples at all three corners, and a row on the margin of every local
    * - R20
      - CI's 30 minutes were spent by the models configuration alone.
      - serious
-     - the two configurations run side by side with the cores split, and the function bench
-       runs at a 20 ps step (18.44 dB at tt against 18.43 dB at 16 ps)
-     - CI time, printed by .ci/run
+     - the two configurations run side by side with the cores split, the function bench runs at a
+       20 ps step (18.44 dB at tt against 18.43 dB at 16 ps), and the conversion and function
+       benches use KLU, without which the extracted core made them 5 to 15 times slower
+     - CI time, printed by .ci/run (CI_TIME)
    * - R21
      - The wrong-load fault could not fail its row while the eight units were separate
        constants.
