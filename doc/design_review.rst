@@ -163,7 +163,8 @@ runs its 30 samples at all three corners, and a row on the margin of every local
      - the two configurations run side by side with the cores split, the function bench runs at a
        20 ps step (18.44 dB at tt against 18.43 dB at 16 ps), and the conversion and function
        benches use KLU, without which the extracted core made them 5 to 15 times slower
-     - CI time, printed by .ci/run (CI_TIME)
+     - CI time, printed by .ci/run (on 2026-12-22 with the schematic core: 1146 s for the models
+       configuration on six cores beside 224 s for the drawn core on two)
    * - R21
      - The wrong-load fault could not fail its row while the eight units were separate
        constants.
