@@ -74,7 +74,7 @@ rows held with the extracted core:
 | dm_margin_normal / acquire (deg) | 90.1 / 82.8 | 90.1 / 86.5 | 90.0 / 80.5 | at least 55 |
 | cm_margin_normal / acquire (deg) | 75.6 / 110.3 | 82.2 / 113.1 | 76.3 / 115.3 | at least 55 |
 | local_loop_margin (deg) | 67.1 | 74.8 | 61.8 | at least 55 |
-| conversion_gain (dB) | 18.38 | 19.02 | no value | at least 10 |
+| conversion_gain (dB), drawn core configuration, KLU | 18.38 | 19.02 | no value | at least 10 |
 
 The conversion and function benches did not run in CI time with the extracted core. With
 ngspice's default solver the extracted coupling capacitors slow them by 5 to 15 times, past the
