@@ -18,44 +18,44 @@ simulated (`make crossings`, which runs `signoff sim records/crossings.toml BENC
 
 | Figure | slow_cold_high | fast_hot_low | slow_fast_passives | fast_slow_passives | sf | fs | fast_cold_low |
 |---|---|---|---|---|---|---|---|
-| conversion.gain_db | 18.92 | 17.53 | 15.11 | 21.16 | 18.49 | 18.42 | 19.55 |
-| conversion.power_mw | 37.41 | 30.9 | 34.17 | 34.11 | 34.11 | 34.17 | 30.49 |
+| conversion.gain_db | 18.95 | 17.61 | 15.21 | 21.18 | 18.53 | 18.48 | 19.58 |
+| conversion.power_mw | 37.37 | 30.86 | 34.14 | 34.07 | 34.07 | 34.13 | 30.46 |
 | conversion.vce_max_v | 1.295 | 1.173 | 1.242 | 1.229 | 1.263 | 1.21 | 1.04 |
-| conversion.vcm_v | 2.402 | 2.001 | 2.31 | 2.092 | 2.201 | 2.201 | 2.019 |
-| passband.acquire_corner_mhz | 9.198 | 5.48 | 6.489 | 6.67 | 6.549 | 6.692 | 9.508 |
-| passband.bw_mhz | 26.1 | 20.83 | 21.85 | 24.23 | 22.88 | 22.61 | 35.2 |
-| passband.droop_db | 0.2658 | 0.379 | 0.4273 | 0.2314 | 0.3184 | 0.3111 | 0.5147 |
-| passband.gain_1mhz_db | 26.03 | 22.36 | 21.19 | 26.37 | 24.22 | 24.19 | 25.76 |
-| passband.normal_corner_khz | 38.8 | 46.5 | 49.31 | 36.33 | 42.54 | 42.08 | 54.02 |
-| recovery.enable_mv | 0.003094 | 0.003487 | 0.003178 | 0.003571 | 0.003412 | 0.003231 | 0.00249 |
-| recovery.step_mv | 0.004548 | 0.2114 | 0.2975 | 0.01221 | 0.1047 | 0.1303 | 0.1549 |
-| stability.cm_acquire_crossover_mhz | 10.22 | 8.96 | 9.008 | 9.886 | 9.63 | 9.862 |  |
-| stability.cm_acquire_deg | 113.1 | 124.3 | 123.6 | 114.2 | 118.8 | 117.4 |  |
-| stability.cm_normal_crossover_mhz | 12.25 | 12.12 | 12.25 | 11.89 | 12.18 | 12.31 |  |
-| stability.cm_normal_deg | 76.36 | 79.43 | 80.08 | 76.33 | 78.1 | 77.31 |  |
-| stability.dm_acquire_crossover_mhz | 8.339 | 5.924 | 6.903 | 6.51 | 6.742 | 6.793 |  |
-| stability.dm_acquire_deg | 85.71 | 80.1 | 80.04 | 85.05 | 82.09 | 82.49 |  |
-| stability.dm_normal_crossover_mhz | 0.03874 | 0.04641 | 0.04925 | 0.03628 | 0.04246 | 0.042 |  |
-| stability.dm_normal_deg | 89.96 | 89.91 | 89.9 | 89.96 | 89.93 | 89.93 |  |
+| conversion.vcm_v | 2.339 | 1.947 | 2.257 | 2.028 | 2.142 | 2.143 | 1.967 |
+| passband.acquire_corner_mhz | 9.53 | 5.691 | 6.866 | 6.788 | 6.744 | 6.93 | 9.679 |
+| passband.bw_mhz | 25.97 | 20.73 | 21.69 | 24.13 | 22.77 | 22.5 | 35.22 |
+| passband.droop_db | 0.2737 | 0.3989 | 0.4599 | 0.2346 | 0.3278 | 0.3253 | 0.5232 |
+| passband.gain_1mhz_db | 26.06 | 22.47 | 21.3 | 26.42 | 24.28 | 24.27 | 25.81 |
+| passband.normal_corner_khz | 39.35 | 47.72 | 51.21 | 36.59 | 43.15 | 43.02 | 54.47 |
+| recovery.enable_mv | 0.002746 | 0.003397 | 0.003075 | 0.003291 | 0.003193 | 0.003057 | 0.002308 |
+| recovery.step_mv | 0.04334 | 0.05947 | 0.02666 | 0.06836 | 0.06775 | 0.04608 | 0.06751 |
+| stability.cm_acquire_crossover_mhz | 13.42 | 12.18 | 12.6 | 12.79 | 12.76 | 13.08 |  |
+| stability.cm_acquire_deg | 103.1 | 114.5 | 113.3 | 104.7 | 109.1 | 107.5 |  |
+| stability.cm_normal_crossover_mhz | 14.98 | 14.61 | 15.09 | 14.33 | 14.71 | 14.95 |  |
+| stability.cm_normal_deg | 72.06 | 75.92 | 76.3 | 72.37 | 74.34 | 73.3 |  |
+| stability.dm_acquire_crossover_mhz | 8.533 | 6.144 | 7.274 | 6.595 | 6.914 | 7.003 |  |
+| stability.dm_acquire_deg | 85.72 | 79.86 | 79.63 | 85.09 | 82 | 82.39 |  |
+| stability.dm_normal_crossover_mhz | 0.03931 | 0.04764 | 0.05115 | 0.03653 | 0.04309 | 0.04295 |  |
+| stability.dm_normal_deg | 89.96 | 89.91 | 89.89 | 89.96 | 89.93 | 89.93 |  |
 | stability.lob_acquire_crossover_mhz | 17.12 | 12.35 | 13.78 | 14.59 | 15.44 | 12.26 |  |
-| stability.lob_acquire_deg | 70.68 | 74.93 | 73.71 | 74.92 | 69.76 | 80.86 |  |
+| stability.lob_acquire_deg | 70.68 | 74.93 | 73.71 | 74.93 | 69.76 | 80.87 |  |
 | stability.lob_normal_crossover_mhz | 17.12 | 12.35 | 13.78 | 14.59 | 15.44 | 12.26 |  |
-| stability.lob_normal_deg | 70.67 | 74.91 | 73.69 | 74.91 | 69.75 | 80.85 |  |
-| stability.local_deg | 70.67 | 62.41 | 63.21 | 70.82 | 66.55 | 67.65 |  |
+| stability.lob_normal_deg | 70.68 | 74.92 | 73.7 | 74.92 | 69.75 | 80.86 |  |
+| stability.local_deg | 70.68 | 62.39 | 63.22 | 70.75 | 66.52 | 67.61 |  |
 | stability.local_worst | the lob loop, normal mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode | the vib loop, acquire mode |  |
-| stability.ref_acquire_crossover_mhz | 13.82 | 12.41 | 13.64 | 12.67 | 13.11 | 13.19 |  |
-| stability.ref_acquire_deg | 90.05 | 90.95 | 90.95 | 90 | 90.43 | 90.5 |  |
-| stability.ref_normal_crossover_mhz | 13.86 | 12.44 | 13.7 | 12.69 | 13.14 | 13.22 |  |
-| stability.ref_normal_deg | 90.21 | 91.14 | 91.26 | 90.14 | 90.64 | 90.67 |  |
-| stability.stage1_cm_acquire_crossover_mhz | 1.026 | 1.813 | 1.733 | 1.039 | 1.321 | 1.277 |  |
-| stability.stage1_cm_acquire_deg | 133.3 | 145.1 | 143 | 134.8 | 138.7 | 137.7 |  |
-| stability.stage1_cm_normal_crossover_mhz | 0.02079 | 0.02662 | 0.02718 | 0.02028 | 0.02347 | 0.02321 |  |
-| stability.stage1_cm_normal_deg | 93.35 | 92.87 | 93.02 | 93.29 | 93.28 | 93.17 |  |
-| stability.vib_acquire_crossover_mhz | 28.15 | 29.93 | 31.22 | 26.53 | 28.98 | 28.4 |  |
-| stability.vib_acquire_deg | 71.6 | 62.41 | 63.21 | 70.82 | 66.55 | 67.65 |  |
-| stability.vib_normal_crossover_mhz | 28.1 | 29.89 | 31.18 | 26.48 | 28.93 | 28.35 |  |
-| stability.vib_normal_deg | 71.69 | 62.54 | 63.36 | 70.91 | 66.68 | 67.77 |  |
+| stability.ref_acquire_crossover_mhz | 13.81 | 12.41 | 13.64 | 12.67 | 13.11 | 13.18 |  |
+| stability.ref_acquire_deg | 90.01 | 90.95 | 90.89 | 90.01 | 90.44 | 90.47 |  |
+| stability.ref_normal_crossover_mhz | 13.84 | 12.42 | 13.67 | 12.68 | 13.12 | 13.2 |  |
+| stability.ref_normal_deg | 90.17 | 91.12 | 91.17 | 90.13 | 90.62 | 90.62 |  |
+| stability.stage1_cm_acquire_crossover_mhz | 0.8915 | 1.357 | 1.33 | 0.896 | 1.091 | 1.064 |  |
+| stability.stage1_cm_acquire_deg | 124.5 | 133.7 | 131.6 | 126 | 128.9 | 128.1 |  |
+| stability.stage1_cm_normal_crossover_mhz | 0.0208 | 0.02665 | 0.02722 | 0.02028 | 0.02349 | 0.02321 |  |
+| stability.stage1_cm_normal_deg | 93.15 | 92.63 | 92.78 | 93.1 | 93.08 | 92.97 |  |
+| stability.vib_acquire_crossover_mhz | 28.13 | 29.91 | 31.18 | 26.52 | 28.96 | 28.38 |  |
+| stability.vib_acquire_deg | 71.53 | 62.39 | 63.22 | 70.75 | 66.52 | 67.61 |  |
+| stability.vib_normal_crossover_mhz | 28.05 | 29.86 | 31.11 | 26.45 | 28.89 | 28.32 |  |
+| stability.vib_normal_deg | 71.64 | 62.55 | 63.42 | 70.86 | 66.68 | 67.75 |  |
 
 ## Runs that failed
 
-- stability at fast_cold_low: `signoff sim records/crossings.toml stability --corner fast_cold_low` exited 1
+- stability at fast_cold_low: `signoff sim records/crossings.toml stability --corner fast_cold_low` exited 1: lob loop, normal mode: the loop gain is 2.34e-06 at the lowest frequency, no crossover to find
