@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from eucos_meas.benches import run  # noqa: E402
-from eucos_meas.headroom import margins  # noqa: E402
+from eucos_meas.headroom import VBC_MAX_V, VCE_MAX_V, margins  # noqa: E402
 from eucos_meas.table import MeasureError  # noqa: E402
 
 CONFIG = "records/crossings.toml"
@@ -60,9 +60,8 @@ def headroom(names):
             continue
         smallest[name] = found[0]
         for group, state, margin, level in found:
-            key = group
-            if key not in table.setdefault(name, {}) or margin < table[name][key][0]:
-                table[name][key] = (margin, level, state)
+            if group not in table.setdefault(name, {}) or margin < table[name][group][0]:
+                table[name][group] = (margin, level, state)
 
     lines = [
         "<!-- Written by tools/records.py (make headroom). -->",
@@ -72,8 +71,8 @@ def headroom(names):
         "source's drain-source voltage above its saturation voltage, settled in normal mode with the LO",
         "static in each state (the static states are the two peaks of the LO swing). The schematic is",
         f"simulated (`make headroom`, which runs `signoff sim {CONFIG} headroom` at each corner), on",
-        f"{datetime.date.today().isoformat()}. The margin of an npn13G2 is {1.5} V less its Vce (the specification's",
-        "limit) and 0.3 V less its forward Vbc (the edge of saturation that we allow). A MOS margin is",
+        f"{datetime.date.today().isoformat()}. The margin of an npn13G2 is {VCE_MAX_V} V less its Vce (the specification's",
+        f"limit) and {VBC_MAX_V} V less its forward Vbc (the edge of saturation that we allow). A MOS margin is",
         "|Vds| - |Vdsat|. Each cell is the worse of the two LO states, in volts.",
         "",
         "## Smallest margin at each corner",
