@@ -25,6 +25,11 @@ Cln outn 0 1p
 
 Xdut vcc 0 rf lo lob outp outn iref en acq eucos
 
+* KLU: the extracted core's 1,600 coupling capacitors make the default sparse solver 5 to 15
+* times slower here; rshunt puts 1 Tohm from every node to ground, which KLU needs for an operating
+* point of the extracted core at fast_hot (1 pA per volt, far below any bias current)
+.option klu rshunt=1e12
+
 .control
 set num_threads=1
 set wr_vecnames
