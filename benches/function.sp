@@ -16,7 +16,9 @@ Vlo lo_emf lob sin(0 0.6325 2.44g)
 Rlo lo_emf lo 50
 
 * RF -40 dBm available at 2.448 GHz
-Vrf rf_emf 0 sin(0 6.325m 2.448g)
+* if_offset and rf_emf_amp move the tone for the held-offset record after acquire
+.param if_offset=8meg rf_emf_amp=6.325m
+Vrf rf_emf 0 sin(0 {rf_emf_amp} {2.44g + if_offset})
 Rrf rf_emf rf 50
 
 * loads
@@ -28,9 +30,10 @@ Cln outn 0 1p
 Xdut vcc 0 rf lo lob outp outn iref en acq eucos
 
 * KLU: the extracted core's 1,600 coupling capacitors make the default sparse solver 5 to 15
-* times slower here; rshunt puts 1 Tohm from every node to ground, which KLU needs for an operating
-* point of the extracted core at fast_hot (1 pA per volt, far below any bias current)
-.option klu rshunt=1e12
+* times slower here. KLU has no absolute pivot tolerance, and with every block off before enable
+* its operating point converges only with 1 nS across each junction (gmin), 3 nA at 3 V, which
+* moved the gain at tt by 0.0006 dB on the schematic. rshunt adds 1 Tohm from every node to ground.
+.option klu rshunt=1e12 gmin=1e-9
 
 .control
 set num_threads=1

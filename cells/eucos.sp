@@ -30,15 +30,16 @@ Rle1 e1_l tail 3.07
 Le2 e2 e2_l 2n
 Rle2 e2_l tail 3.07
 
-* estimated wire loads
-Cw_outp outp gnd 40f
+* estimated wire loads of the routes between blocks
+* The core's own wiring comes from its extraction, so only routes outside it stay here.
+Cw_outp outp gnd 40f ; core to the common-mode sense and the output pads
 Cw_outn outn gnd 40f
-Cw_lop lo_p gnd 25f
+Cw_lop lo_p gnd 25f ; LO buffer to the quad bases
 Cw_lon lo_n gnd 25f
-Cw_tail tail gnd 20f
-Cw_vib vib gnd 20f
-Cw_cm cm_out gnd 15f
-Cw_vcmref vcmref gnd 10f
+Cw_tail tail gnd 20f ; bias block's tail sink to the degeneration coils
+Cw_vib vib gnd 20f ; bias block's base-bias follower to the core
+Cw_cm cm_out gnd 15f ; common-mode amplifier to the shunt gates
+Cw_vcmref vcmref gnd 10f ; bias block to the common-mode amplifier
 .ends eucos_break
 
 * The local loops closed, the offset and common-mode loops still open, for the passband bench
