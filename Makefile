@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout headroom crossings recovery-mismatch clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout model headroom crossings recovery-mismatch clean
 
 all: typical
 
@@ -43,6 +43,13 @@ crossings: setup
 layout:
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd output=build/gds/eucos_core.gds -r layout/core.py
+
+# behavioural model; the model bench compiles its own copy in its run folder
+model: build/model/eucos.osdi
+
+build/model/eucos.osdi: model/eucos.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # recovery over 30 mismatch samples at one corner, with a 15 us tail for each sample's settled output
 CORNER ?= tt

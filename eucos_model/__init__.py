@@ -1,0 +1,1 @@
+"""Behavioural model of EUCOS, fitted to block runs of the transistors."""
