@@ -185,7 +185,6 @@ Vacq acq_drive 0 0
 Racq acq_drive acq 1k
 Vlo lo_emf lob sin(0 {LO_EMF} {LO_HZ:g})
 Rlo lo_emf lo 50
-Vlob lob 0 0
 
 * loads
 Rlp outp 0 {LOAD_OHM:g}

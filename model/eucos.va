@@ -13,6 +13,7 @@ module eucos(rf, lo, lob, outp, outn, acq, gnd);
     parameter real gm = 20e-3 from (0:inf);
     parameter real aip3 = 0.3 from (0:inf);
     parameter real rlo = 50 from (0:inf);
+    parameter real rlob = 1e6 from (0:inf);
     parameter real lo_gain = 0.5 from (0:inf);
     parameter real vsw = 52e-3 from (0:inf);
 
@@ -48,8 +49,9 @@ module eucos(rf, lo, lob, outp, outn, acq, gnd);
         else
             y = vin - 4 * vin * vin * vin / (3 * aip3 * aip3);
 
-        // quad switching
+        // quad switching; lob has a weak path to ground so that the LO source may float as on the benches
         I(lo, lob) <+ V(lo, lob) / rlo;
+        I(lob, gnd) <+ V(lob, gnd) / rlob;
         s = tanh(lo_gain * V(lo, lob) / vsw);
         isig = gm * y * s + ios;
 

@@ -49,15 +49,15 @@ with the conversion bench's supply, bias, LO source and loads. The LO is static 
 
 | Parameter | Meaning | Block run |
 |---|---|---|
-| `r0`, `c0` | one side's output resistance and capacitance, without the bench load | `.ac` with a differential test current at `outp`/`outn`, 10 Hz to 1 GHz; `2 / Z = G + jwC + k / (jw + wl)` is fitted up to 300 MHz and the 10 kohm and 1 pF of the load are taken off G and C |
-| `fu_normal`, `int_gain` | integrator unity-gain frequency and DC gain in normal mode | the same fit: `fu = k r0 / 2 pi`, `int_gain = wu / wl` |
+| `r0`, `c0` | one side's output resistance and capacitance, without the bench load | `.ac` with a differential test current at `outp`/`outn` from 10 Hz to 1 GHz. `2 / Z = G + jwC + k / (jw + wl)` is fitted up to 300 MHz, and the 10 kohm and 1 pF of the load are taken off G and C. |
+| `fu_normal`, `int_gain` | integrator unity-gain frequency and DC gain in normal mode | the same fit, with `fu = k r0 / 2 pi` and `int_gain = wu / wl` |
 | `fu_acquire` | integrator unity-gain frequency in acquire mode | the same `.ac` with `acq` high, fitted on its own |
-| `rlo`, `lo_gain` | LO port resistance, and quad-base LO amplitude per volt at the port | mixing run: LO running, amplitudes at 2.44 GHz of `v(lo, lob)` and of `v(lo_p, lo_n)` at the quad bases |
-| `vsw` | switching voltage of the quad | `.ac` of the RF response at 2.448 GHz with the LO static at about 15, 50, 100 and 157 mV across the quad bases; `vsw` is the base voltage that steers tanh(1) of the state-A current |
-| `gm` | transconductance of the fully switched mixer | mixing run: RF at LO + 40 MHz and -40 dBm, 35 ns at 10 ps; the 40 MHz IF amplitude over 10 to 35 ns, divided by the fitted transimpedance at 40 MHz and by the fundamental of the model's own switch |
-| `aip3` | input amplitude at the intercept | two transients of 5 ns with the LO static, RF at 2.448 GHz and -40 and -15 dBm; the output's 2.448 GHz amplitude compresses as `1 - a^2 / aip3^2` |
+| `rlo`, `lo_gain` | LO port resistance, and quad-base LO amplitude per volt at the port | the mixing run (below), from the amplitudes at 2.44 GHz of `v(lo, lob)` and of `v(lo_p, lo_n)` at the quad bases |
+| `vsw` | switching voltage of the quad | `.ac` of the RF response at 2.448 GHz with the LO static at about 15, 50, 100 and 157 mV across the quad bases. `vsw` is the base voltage that steers tanh(1) of the state-A current. |
+| `gm` | transconductance of the fully switched mixer | mixing run with the LO running and RF at LO + 40 MHz and -40 dBm, 35 ns at 10 ps. The 40 MHz IF amplitude over 10 to 35 ns is divided by the fitted transimpedance at 40 MHz and by the fundamental of the model's own switch. |
+| `aip3` | input amplitude at the intercept | two transients of 5 ns with the LO static and RF at 2.448 GHz, at -40 and -15 dBm. The output's 2.448 GHz amplitude compresses as `1 - a^2 / aip3^2`. |
 | `vcm` | output common mode | operating point of the first run |
-| `rin`, `rcm`, `acq_mid`, `acq_width`, `vos`, `ios` | 50 ohm, 10 ohm, 1.65 V, 0.15 V, 0, 0 | not fitted |
+| `rin`, `rcm`, `rlob`, `acq_mid`, `acq_width`, `vos`, `ios` | 50 ohm, 10 ohm, 1 Mohm, 1.65 V, 0.15 V, 0, 0 | not fitted |
 
 The transconductance comes from a mixing run, not from the static RF response, because the
 static response puts the model 1.2 dB above the transistors (see the design failure note on the
@@ -123,7 +123,7 @@ a model card, `eucos_fit.spice`, in its run folder:
     .endc
 
 The ports are `rf` (50 ohm to ground), `lo` and `lob` (`rlo` between them, driven as on the
-benches by 0.6325 V EMF through 50 ohm), `outp` and `outn` (to be loaded by the deck, normally
+benches by 0.6325 V EMF through 50 ohm, with `rlob` from `lob` to ground so that the source can float), `outp` and `outn` (to be loaded by the deck, normally
 10 kohm and 1 pF each), `acq` (high impedance, 0 to VDD) and ground. Parameters that are not
 given take the defaults in the source, which are round numbers near tt and no fit.
 
