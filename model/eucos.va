@@ -49,7 +49,8 @@ module eucos(rf, lo, lob, outp, outn, acq, gnd);
         else
             y = vin - 4 * vin * vin * vin / (3 * aip3 * aip3);
 
-        // quad switching; lob has a weak path to ground so that the LO source may float as on the benches
+        // quad switching
+        // lob gets a weak path to ground, so the LO source can float as it does on the benches.
         I(lo, lob) <+ V(lo, lob) / rlo;
         I(lob, gnd) <+ V(lob, gnd) / rlob;
         s = tanh(lo_gain * V(lo, lob) / vsw);
