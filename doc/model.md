@@ -100,11 +100,11 @@ the conversion bench's deck inside the model bench, with no mismatch.
 | acquire-mode corner of the output transimpedance (MHz) | 5.21 | 6.56 | 4.47 |
 | rms error of the output fit (%) | 0.52 | 0.38 | 0.65 |
 | static RF transconductance, state A (mS) | 30.62 | 32.58 | 28.87 |
-| CPU time of the bench (s) | 323 | 282 | 257 |
+| CPU time of the bench (s) | 305 | 263 | 238 |
 
 The model sits 0.07 to 0.25 dB above the transistors. Its output has one pole, which falls a
 little faster from 8 to 40 MHz than the mixer does, so a fit at 40 MHz reads slightly high at 8 MHz.
-The bench takes 4.3 to 5.4 minutes of one core, of which the conversion bench's deck on the
+The bench takes 4.0 to 5.1 minutes of one core (up to 5.4 minutes in earlier runs of the same code), of which the conversion bench's deck on the
 extracted core is about 3.1 minutes, over the architecture's 4-minute budget.
 
 The corners of the output transimpedance are not the passband bench's figures, because that bench
