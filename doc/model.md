@@ -104,8 +104,9 @@ the conversion bench's deck inside the model bench, with no mismatch.
 
 The model sits 0.07 to 0.25 dB above the transistors. Its output has one pole, which falls a
 little faster from 8 to 40 MHz than the mixer does, so a fit at 40 MHz reads slightly high at 8 MHz.
-The bench takes 4.0 to 5.1 minutes of one core (up to 5.4 minutes in earlier runs of the same code), of which the conversion bench's deck on the
-extracted core is about 3.1 minutes, over the architecture's 4-minute budget.
+The bench takes 4.0 to 5.1 minutes of one core (up to 5.4 minutes in earlier runs of the same
+code), of which the conversion bench's deck on the extracted core is about 3.1 minutes. That is
+over the architecture's 4-minute budget.
 
 The corners of the output transimpedance are not the passband bench's figures, because that bench
 drives the input base through the match, whose response adds to the loop's.
