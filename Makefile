@@ -64,7 +64,7 @@ sizing-test:
 	$(PYTHON) -m pytest -q tests/test_sizing.py
 
 # every configuration in signoff/, whole and side by side, each with its time; the open items are printed either way
-signoff: setup layout
+signoff: setup layout model
 	@tools/signoff_all.sh
 
 test: measure-test signoff

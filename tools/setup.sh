@@ -10,8 +10,8 @@ fi
 
 python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
-# ngspice, KLayout, Magic, netgen, signoff and the IHP kit cannot come from a package registry
-for tool in ngspice klayout magic netgen signoff taskset; do
+# ngspice, OpenVAF, KLayout, Magic, netgen, signoff and the IHP kit cannot come from a package registry
+for tool in ngspice openvaf klayout magic netgen signoff taskset; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice" ] || { echo "setup: missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
