@@ -3,13 +3,19 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-# The models configuration gets all cores but two, the drawn core the last two. On a machine
-# with fewer than four cores both runs share them.
+# One job a core: the models configuration runs one job fewer than there are cores, on any core,
+# and the drawn core one job on the last core. Fixed core sets would leave the drawn core's cores
+# idle once its short run ends, while the models configuration's long runs go on.
 cores=$(nproc)
 cpus_for() {
-  if [ "$cores" -lt 4 ]; then echo "0-$((cores - 1))"
-  elif [ "$1" = eucos_core ]; then echo "$((cores - 2))-$((cores - 1))"
-  else echo "0-$((cores - 3))"
+  if [ "$cores" -lt 4 ] || [ "$1" != eucos_core ]; then echo "0-$((cores - 1))"
+  else echo "$((cores - 1))"
+  fi
+}
+jobs_for() {
+  if [ "$cores" -lt 4 ]; then echo "$cores"
+  elif [ "$1" = eucos_core ]; then echo 1
+  else echo "$((cores - 1))"
   fi
 }
 
@@ -21,9 +27,9 @@ for config in signoff/*.toml; do
   name=$(basename "$config" .toml)
   (
     start=$(date +%s)
-    taskset -c "$(cpus_for "$name")" signoff run "$config" > "build/logs/$name.log" 2>&1
+    taskset -c "$(cpus_for "$name")" signoff run -j "$(jobs_for "$name")" "$config" > "build/logs/$name.log" 2>&1
     status=$?
-    echo "signoff run $config took $(($(date +%s) - start)) s on cores $(cpus_for "$name")" >> "build/logs/$name.log"
+    echo "signoff run $config took $(($(date +%s) - start)) s with $(jobs_for "$name") jobs on cores $(cpus_for "$name")" >> "build/logs/$name.log"
     exit $status
   ) &
   pids+=($!)
