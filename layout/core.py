@@ -23,6 +23,9 @@ CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
 # npn13G2 cells abut so that neighbours share their substrate ring
 NPN_PITCH = 5.8
 LOAD_PITCH = 5.2
+# The load row keeps its height whatever the unit length, so a shorter unit hangs from the vcc
+# bus and only its strap to the output bus grows.
+LOAD_ROW = 41.7
 PMOS_FINGERS = 20
 PMOS_PITCH = 0.88
 
@@ -335,15 +338,15 @@ def draw_gilbert(canvas, kit, x0, y0):
     shunt = kit.pcell("rppd", w=f"{LOAD_WIDTH}u", l=f"{SHUNT_LENGTH}u", b=0)
     centre = (columns[0] + columns[-1]) / 2
     load_x = [snap(centre - (10 * LOAD_PITCH - 1.2) / 2 + k * LOAD_PITCH) for k in range(10)]
-    vcc = Bus(c, "vcc", y_load + LOAD_LENGTH + 1.3, 4.0)
+    vcc = Bus(c, "vcc", y_load + LOAD_ROW + 1.3, 4.0)
     for x, kind in zip(load_x, "DABBAABBAD"):
-        resistor(c, load, x, y_load, LOAD_LENGTH, vcc, None if kind == "D" else out["outp" if kind == "A" else "outn"])
+        resistor(c, load, x, y_load + LOAD_ROW - LOAD_LENGTH, LOAD_LENGTH, vcc, None if kind == "D" else out["outp" if kind == "A" else "outn"])
 
     # shunt pair and its degeneration
     x_pmos = load_x[-1] + LOAD_WIDTH + 4.5
     y_pmos = y_load + 1.0
     axis = x_pmos + 17.9 + 2.12
-    y_shunt = y_load + LOAD_LENGTH - SHUNT_LENGTH
+    y_shunt = y_load + LOAD_ROW - SHUNT_LENGTH
     shunt_x = [snap(axis - (4 * LOAD_PITCH - 1.2) / 2 + k * LOAD_PITCH) for k in range(4)]
     for x in (shunt_x[0], shunt_x[3]):
         resistor(c, shunt, x, y_shunt, SHUNT_LENGTH, vcc, None)
