@@ -10,11 +10,12 @@ Vacq acq_drive 0 0
 Racq acq_drive acq 1k
 
 * LO 0 dBm at 2.44 GHz from 50 ohm between lob and lo
-Vlo lo_emf lob sin(0 0.6325 2.44g)
+.param lo_dbm=0 lo_freq=2.44g rf_offset=8meg
+Vlo lo_emf lob sin(0 {0.6325 * pow(10, lo_dbm / 20)} {lo_freq})
 Rlo lo_emf lo 50
 
 * RF -40 dBm available at 2.448 GHz
-Vrf rf_emf 0 sin(0 6.325m 2.448g)
+Vrf rf_emf 0 sin(0 6.325m {lo_freq + rf_offset})
 Rrf rf_emf rf 50
 
 * loads

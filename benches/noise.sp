@@ -9,6 +9,10 @@ Ren en_drive en 1k
 Vacq acq_drive 0 0
 Racq acq_drive acq 1k
 
+* baseband output noise of both LO states, off unless set by --at (make noise-estimate)
+.param baseband=0
+.csparam baseband={baseband}
+
 * LO static in state A
 Vlo lo_emf lob dc 0.6325
 Rlo lo_emf lo 50
@@ -32,5 +36,16 @@ set wr_singlescale
 noise v(outp,outn) Vrf lin 11 2.39g 2.49g
 setplot noise1
 wrdata noise.dat inoise_spectrum
+
+* output noise from 1 to 10 MHz in each static LO state
+if baseband > 0
+  noise v(outp,outn) Vrf dec 40 1meg 10meg
+  setplot noise3
+  wrdata noise_baseband_a.dat onoise_spectrum
+  alter Vlo dc = -0.6325
+  noise v(outp,outn) Vrf dec 40 1meg 10meg
+  setplot noise5
+  wrdata noise_baseband_b.dat onoise_spectrum
+end
 .endc
 .end

@@ -47,14 +47,16 @@ XQ5 outp lo_n qe2 gnd npn13G2 Nx=1
 XQ6 outn lo_p qe2 gnd npn13G2 Nx=1
 
 * loads, 680 ohm a side as four 2.72 kohm units for common centroid
-XRLP1 vcc outp gnd rppd w=4u l=41.7u b=0
-XRLP2 vcc outp gnd rppd w=4u l=41.7u b=0
-XRLP3 vcc outp gnd rppd w=4u l=41.7u b=0
-XRLP4 vcc outp gnd rppd w=4u l=41.7u b=0
-XRLN1 vcc outn gnd rppd w=4u l=41.7u b=0
-XRLN2 vcc outn gnd rppd w=4u l=41.7u b=0
-XRLN3 vcc outn gnd rppd w=4u l=41.7u b=0
-XRLN4 vcc outn gnd rppd w=4u l=41.7u b=0
+* One length for all eight units, the same constant as LOAD_LENGTH in the layout script.
+.param load_length=41.7u
+XRLP1 vcc outp gnd rppd w=4u l={load_length} b=0
+XRLP2 vcc outp gnd rppd w=4u l={load_length} b=0
+XRLP3 vcc outp gnd rppd w=4u l={load_length} b=0
+XRLP4 vcc outp gnd rppd w=4u l={load_length} b=0
+XRLN1 vcc outn gnd rppd w=4u l={load_length} b=0
+XRLN2 vcc outn gnd rppd w=4u l={load_length} b=0
+XRLN3 vcc outn gnd rppd w=4u l={load_length} b=0
+XRLN4 vcc outn gnd rppd w=4u l={load_length} b=0
 
 * shunt degeneration, 1.18 kohm sets gm near 0.65 mS at 0.6 mA
 XRSP vcc sp gnd rppd w=4u l=18u b=0

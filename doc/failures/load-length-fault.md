@@ -1,0 +1,33 @@
+# The load-length fault could not be drawn
+
+The planted fault `tests/faults/load_length.patch` sets `LOAD_LENGTH` in `layout/core.py` to
+4.17 um instead of 41.7 um, so all eight load units lose nine tenths of their value. With the
+layout script as it stands, `make layout` runs on the patched copy but the drawing is broken.
+The script puts the vcc bus of the load row at `y_load + LOAD_LENGTH + 1.3` and the shunt
+degeneration resistors at `y_load + LOAD_LENGTH - SHUNT_LENGTH`, so both move down with the
+unit length. At 4.17 um the vcc bus crosses the output and stage-1 collector wiring, and the
+shunt resistors move onto the shunt pair. We saw this on a scratch copy of the project:
+
+| Check | Result |
+|---|---|
+| `signoff extract signoff/eucos_core.toml` | vcc shorted to outp, outn, c1p and c1n |
+| `signoff run signoff/eucos_core.toml --only drc,lvs` | LVS the same shorts; DRC 14 rules fail (Gat.b1, Gat.f, Sal.c to Sal.e, Cnt.j, CntB.b2 to CntB.j, M1.c1, M3.c1 and 2 more) near the shunt pair |
+| `signoff sim signoff/eucos.toml conversion --corner tt` | no value, because the core cannot be extracted |
+
+A fault that only crashes the bench is no catch. Shorter slips fail the same way (14.7 um and
+20 um short vcc to the outputs, 30 um joins the shunt sources to vcc). Of the lengths we tried,
+only 37.5 um drew without a short, and a load 10 % low cannot pull the gain under 10 dB.
+
+The fix is in the layout script. The load row keeps a fixed height (`LOAD_ROW = 41.7`), the vcc
+bus and the shunt resistors are placed from that height, and each load unit hangs from the vcc
+bus at `y_load + LOAD_ROW - LOAD_LENGTH`, so only its Metal5 strap down to the output bus grows.
+At 41.7 um the GDS is identical to the present one (KLayout's layout compare). With that change
+and the same patch, on a scratch copy:
+
+| Check | Result |
+|---|---|
+| `signoff run signoff/eucos_core.toml --only drc,lvs` | DRC clean; LVS fails on the size only (XRLP1 and XRLN1 are L=41.7 in the schematic and L=4.17 in the layout) |
+| `signoff sim signoff/eucos.toml conversion --corner tt` | conversion_gain 0.63 dB (at least 10), npn_vce 1.84 V (at most 1.5), extracted core |
+
+The models configuration simulates an extracted core whose sizes differ from its schematic, so
+the fault reaches the conversion bench once the drawing stays legal.
