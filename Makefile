@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout headroom crossings recovery-mismatch clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout headroom crossings recovery-mismatch noise-estimate datasheet-plots clean
 
 all: typical
 
@@ -49,6 +49,15 @@ CORNER ?= tt
 recovery-mismatch: setup
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 30 --at tail=15u --out build/recovery-mismatch/$(CORNER)
 	$(PYTHON) -m eucos_meas.mismatch build/recovery-mismatch/$(CORNER)/spec/recovery
+
+# baseband output noise referred to the input by the conversion gain, written to doc/noise.md
+noise-estimate: setup layout
+	$(PYTHON) tools/noise_estimate.py
+
+# transistor-level curves of the datasheet into doc/plots/, with their runs in doc/datasheet-curves.md
+datasheet-plots: setup layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py
 
 sizing:
 	$(PYTHON) sizing/size.py
