@@ -19,6 +19,8 @@ from eucos_meas import MeasureError, read_table  # noqa: E402
 from eucos_meas.benches import conversion, offset, passband, recovery as recovery_figures, stability  # noqa: E402
 from eucos_meas.waveform import rising_edge  # noqa: E402
 
+plt.rcParams["axes.titlesize"] = 11
+
 CONFIG = "signoff/eucos.toml"
 BUILD = ROOT / "build" / "datasheet"
 OUT = ROOT / "doc" / "plots"
@@ -89,7 +91,7 @@ def finish(figure, name, foot):
 
 
 def foot(corner, command_name):
-    return f"{SOURCE}, {corner}; `{' '.join(command(command_name))}`; tools/datasheet_plots.py"
+    return f"{SOURCE}, {corner}; run {command_name} in doc/datasheet-curves.md; drawn by tools/datasheet_plots.py"
 
 
 def baseband_response():
@@ -128,7 +130,7 @@ def recovery():
         panel.set_xlabel(f"time after {event} (us)")
         panel.set_title(f"after {event}")
         panel.grid(True, alpha=0.3)
-    axes[0].set_ylim(-40, 40)
+    axes[0].set_ylim(-15, 15)
     axes[0].set_ylabel("outp - outn (mV)")
     finish(figure, "datasheet_recovery.png", foot("tt", "baseband") + "; shaded: 3 mV window")
     figures = recovery_figures(folder)
@@ -159,8 +161,20 @@ def loop_gain():
     figures = stability(folder)
     return (
         f"margins DM {figures['dm_normal_deg']:.1f} / {figures['dm_acquire_deg']:.1f} deg, "
-        f"CM {figures['cm_normal_deg']:.1f} / {figures['cm_acquire_deg']:.1f} deg (normal / acquire)"
+        f"CM {figures['cm_normal_deg']:.1f} / {figures['cm_acquire_deg']:.1f} deg (normal / acquire); "
+        f"the CM reading rises above 0 dB again from {high_crossing(folder / 'stability_cm_normal.dat') / 1e6:.0f} MHz"
     )
+
+
+def high_crossing(path):
+    """Lowest frequency above the first crossover where |loop gain| climbs back through 1."""
+    table = read_table(path)
+    above = np.abs(table["loopgain"]) >= 1
+    below_from = np.argmax(~above)
+    again = np.nonzero(above[below_from:])[0]
+    if not above[0] or again.size == 0:
+        raise MeasureError(f"{path.name}: no second crossing")
+    return float(table["frequency"][below_from + again[0]])
 
 
 def gains(name):
@@ -180,7 +194,7 @@ def gain_lo_power():
     axes.set_xlabel("LO power available from 50 ohm (dBm)")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title("Conversion gain against LO power, RF at LO + 8 MHz, -40 dBm")
-    axes.set_ylim(8, 22)
+    axes.set_ylim(8, 24)
     axes.grid(True, alpha=0.3)
     finish(figure, "datasheet_gain_lo_power.png", foot("tt", "lo_power"))
     return ", ".join(f"{gain:.2f} dB at {power:+.0f} dBm" for power, gain in points)
@@ -195,11 +209,10 @@ def gain_channels():
         chosen = [(rf, gain) for rf, offset_hz, gain in points if np.isclose(offset_hz, sideband)]
         label = "upper sideband, RF at LO + 8 MHz" if sideband > 0 else "lower sideband, RF at LO - 8 MHz"
         axes.plot([rf / 1e9 for rf, _ in chosen], [g for _, g in chosen], marker, label=label)
-    axes.axhline(10, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("RF frequency (GHz), LO at 2.412, 2.442 and 2.472 GHz")
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title("Conversion gain over the channels, LO 0 dBm, RF -40 dBm")
-    axes.set_ylim(8, 22)
+    axes.set_ylim(17, 20)
     axes.grid(True, alpha=0.3)
     axes.legend()
     finish(figure, "datasheet_gain_channels.png", foot("tt", "channels"))
@@ -225,9 +238,11 @@ def offset_spread():
     axes.set_ylim(-4.5, 4.5)
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=7)
-    note = f"{SOURCE}; `{' '.join(command('offset_tt'))}`, likewise at the other corners; tools/datasheet_plots.py"
-    finish(figure, "datasheet_offset_spread.png", note)
-    return ", ".join(f"worst {np.max(np.abs(values)):.2f} mV of {len(values)} at {corner}" for corner, values in spread.items())
+    finish(figure, "datasheet_offset_spread.png", foot(", ".join(CORNERS), "offset_CORNER"))
+    return "<br>".join(
+        f"{corner}: worst {np.max(np.abs(values)):.2f} mV, sigma {np.std(values[:, 0], ddof=1):.2f} mV ({len(values)} samples)"
+        for corner, values in spread.items()
+    )
 
 
 PLOTS = [
@@ -251,16 +266,33 @@ def write_record(readings):
         "other blocks. The conversion sweeps set the bench's own parameters (`lo_dbm`, `lo_freq`,",
         "`rf_offset`), whose defaults are the sign-off conditions. The plots are in `doc/plots/`.",
         "",
-        "| Plot | What it shows | Command | Corner | Source | Reading |",
+        "| Plot | What it shows | Run | Corner | Source | Reading |",
         "|---|---|---|---|---|---|",
     ]
     for draw, png, title, names, corners in PLOTS:
-        commands = "<br>".join(f"`{' '.join(command(name))}`" for name in names)
-        lines.append(f"| `{png}` | {title} | {commands} | {corners} | {SOURCE} | {readings.get(png, 'not drawn')} |")
+        runs = ", ".join(names)
+        lines.append(f"| `{png}` | {title} | {runs} | {corners} | {SOURCE} | {readings.get(png, 'not drawn')} |")
+    lines += ["", "Each run is one command, started from the project's root:", "", "| Run | Command |", "|---|---|"]
+    lines += [f"| {name} | `{' '.join(command(name))}` |" for name in RUNS]
     lines += [
         "",
         f"Made by `make datasheet-plots` on {datetime.date.today().isoformat()}. The residual offset of each sample is",
-        "the settled output of each static LO state, and the limit of the specification is 4 mV.",
+        "the settled output of each static LO state, and the limit of the specification is 4 mV. These",
+        "samples are drawn on the extracted core, while the specification's residual offset row is judged",
+        "on the schematic. The same seed does not give the same die in the two, because ngspice draws the",
+        "mismatch in netlist order and the extracted netlist lists its devices in another order.",
+        "",
+        "The conversion gain has not saturated at the LO power of the specification (0 dBm). It grows by",
+        "roughly a dB for each dB of LO power over the sweep, so a weaker LO source eats into the gain",
+        "margin directly.",
+        "",
+        "The common-mode loop's reading climbs back above 0 dB above 100 MHz (the frequency is in its",
+        "reading) and stays near +12 dB with its phase near 0 degrees up to 10 GHz. The bench breaks the",
+        "loop with a series voltage source alone, between the output of `cmfb_amp` (cm_out) and the",
+        "core's common-mode input (cm_in). Such a break reads the ratio of the two node impedances once",
+        "the capacitance at cm_in is no longer small against the amplifier's output impedance, so we take",
+        "this part of the curve for the break and not for loop gain. It has not been checked with a",
+        "current injection at the same point.",
     ]
     (ROOT / "doc" / "datasheet-curves.md").write_text("\n".join(lines) + "\n")
 
@@ -277,7 +309,7 @@ def main():
         try:
             readings[png] = draw()
         except MeasureError as error:
-            readings[png] = f"not drawn: {error}"
+            readings[png] = "not drawn: " + str(error).replace(f"{ROOT}/", "")
             problems.append(f"{png}: {error}")
     write_record(readings)
     for name in failed:
