@@ -18,16 +18,17 @@ A fault that only crashes the bench is no catch. Shorter slips fail the same way
 20 um short vcc to the outputs, 30 um joins the shunt sources to vcc). Of the lengths we tried,
 only 37.5 um drew without a short, and a load 10 % low cannot pull the gain under 10 dB.
 
-The fix is in the layout script. The load row keeps a fixed height (`LOAD_ROW = 41.7`), the vcc
-bus and the shunt resistors are placed from that height, and each load unit hangs from the vcc
-bus at `y_load + LOAD_ROW - LOAD_LENGTH`, so only its Metal5 strap down to the output bus grows.
-At 41.7 um the GDS is identical to the present one (KLayout's layout compare). With that change
-and the same patch, on a scratch copy:
+The layout script needs a load row of fixed height. With `LOAD_ROW = 41.7` for that height, the
+vcc bus and the shunt resistors are placed from it, and each load unit hangs from the vcc bus at
+`y_load + LOAD_ROW - LOAD_LENGTH`, so only its Metal5 strap down to the output bus grows. At
+41.7 um this draws a GDS identical to the present one (KLayout's layout compare). With that
+change and the same patch, on a scratch copy:
 
 | Check | Result |
 |---|---|
 | `signoff run signoff/eucos_core.toml --only drc,lvs` | DRC clean; LVS fails on the size only (XRLP1 and XRLN1 are L=41.7 in the schematic and L=4.17 in the layout) |
-| `signoff sim signoff/eucos.toml conversion --corner tt` | conversion_gain 0.63 dB (at least 10), npn_vce 1.84 V (at most 1.5), extracted core |
+| `signoff sim signoff/eucos.toml conversion --corner tt`, then `--corner slow_cold,fast_hot` | conversion_gain 0.63, 1.29 and -0.27 dB at tt, slow_cold and fast_hot (at least 10), npn_vce 1.83 to 1.85 V (at most 1.5), extracted core |
 
 The models configuration simulates an extracted core whose sizes differ from its schematic, so
-the fault reaches the conversion bench once the drawing stays legal.
+the fault reaches the conversion bench once the drawing stays legal. Until the layout script
+has this change, the fault stays open.
