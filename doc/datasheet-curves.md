@@ -28,9 +28,9 @@ Each run is one command, started from the project's root:
 
 Made by `make datasheet-plots` on 2026-12-22. The residual offset of each sample is
 the settled output of each static LO state, and the limit of the specification is 4 mV. These
-samples are drawn on the extracted core, while the specification's residual offset row is judged
-on the schematic. The same seed does not give the same die in the two, because ngspice draws the
-mismatch in netlist order and the extracted netlist lists its devices in another order.
+samples are drawn on the extracted core, as are those of the residual_offset row in CI. The same
+seed gives another die than on the schematic, because ngspice draws the mismatch in netlist order
+and the extracted netlist lists its devices in another order.
 
 The conversion gain has not saturated at the LO power of the specification (0 dBm). It grows by
 roughly a dB for each dB of LO power over the sweep, so a weaker LO source eats into the gain
