@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/eucos.toml
 BENCHES := recovery offset conversion passband stability function noise
 
-.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout model headroom crossings recovery-mismatch clean
+.PHONY: all setup typical test measure-test plots sizing sizing-test signoff layout model headroom crossings recovery-mismatch model-steps model-two-tone model-held clean
 
 all: typical
 
@@ -56,6 +56,11 @@ CORNER ?= tt
 recovery-mismatch: setup
 	signoff sim $(CONFIG) recovery --corner $(CORNER) --samples 30 --at tail=15u --out build/recovery-mismatch/$(CORNER)
 	$(PYTHON) -m eucos_meas.mismatch build/recovery-mismatch/$(CORNER)/spec/recovery
+
+# records on the model fitted at each corner; a corner with no card in build/model-runs gets the model bench first
+model-steps model-two-tone model-held: setup layout model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m eucos_model.records $(@:model-%=%)
 
 sizing:
 	$(PYTHON) sizing/size.py
