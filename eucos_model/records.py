@@ -113,6 +113,16 @@ def step_current(parameters, volts, frequency=PROBE_HZ):
     return volts / closed_loop_impedance(parameters, frequency).real
 
 
+def static_error(parameters, volts, load_ohm=decks.LOAD_OHM):
+    """Output that the leaky integrator leaves in normal mode under a load step of volts (open loop)."""
+    share = load_ohm / (parameters["r0"] + load_ohm)
+    return volts / (1 + parameters["int_gain"] * share)
+
+
+def microvolts(volts):
+    return f"{round(1e6 * volts, 1) + 0.0:.1f}"
+
+
 def local_slopes(levels, values):
     levels = np.asarray(levels, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -346,8 +356,8 @@ def steps_record():
         "step, so the load level is the sum of the steps so far. The first eight steps come in pairs",
         "that return to zero, and the last eight climb to 375 mV and come back.",
         "",
-        "| Corner | r0 (ohm) | fu_normal (kHz) | fu_acquire (MHz) | int_gain | Model step for 100 mV (uA) | Transistor step (uA) |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | r0 (ohm) | fu_normal (kHz) | fu_acquire (MHz) | int_gain | Static error of 100 mV (uV) | Model step for 100 mV (uA) | Transistor step (uA) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         if corner not in results:
@@ -356,12 +366,18 @@ def steps_record():
         figures = transistors[corner][0]
         shown = f"{figures['step_ua']:.2f}" if figures else "failed"
         lines.append(f"| {corner} | {p['r0']:.1f} | {p['fu_normal'] / 1e3:.1f} | {p['fu_acquire'] / 1e6:.2f} | "
-                     f"{p['int_gain']:.0f} | {results[corner]['step_ua']:.2f} | {shown} |")
+                     f"{p['int_gain']:.0f} | {microvolts(static_error(p, 0.1))} | {results[corner]['step_ua']:.2f} | {shown} |")
     lines += [
         "",
         "The transistor step is the one that the recovery bench sizes from its own probe on the",
         "extracted core. The model's `r0` comes from an `.ac` fit that leaves out self-heating, so its",
         "impedance reads higher than that of the transient probe and its 100 mV step is smaller.",
+        "",
+        "The static error is what the model's leaky integrator leaves in normal mode under a load",
+        "that would move the open-loop output by 100 mV, `0.1 V / (1 + int_gain * 10 kohm / (r0 + 10 kohm))`.",
+        "In acquire the loop removes nearly all of a step within 300 ns. After acquire ends, the",
+        "output drifts from there towards the static error with the normal-mode time constant, and",
+        "that drift is most of the model's recovery figure.",
         "",
         "## First step beside the transistors",
         "",
@@ -372,32 +388,47 @@ def steps_record():
         "| Corner | Model step_mv | Transistor step_mv | Transistor enable_mv |",
         "|---|---|---|---|",
     ]
+    ratios = []
     for corner in CORNERS:
         model = f"{results[corner]['rows'][0]['step_mv']:.4f}" if corner in results else "failed"
         figures = transistors[corner][0]
         lines.append(f"| {corner} | {model} | " + (f"{figures['step_mv']:.4f} | {figures['enable_mv']:.4f} |"
                                                     if figures else "failed | failed |"))
+        if figures and corner in results:
+            ratios.append(figures["step_mv"] / results[corner]["rows"][0]["step_mv"])
+    if ratios:
+        lines += [
+            "",
+            f"The transistors leave {min(ratios):.1f} to {max(ratios):.1f} times as much as the model after the same step.",
+            "The model cannot show where the difference comes from, because it has no common-mode loop",
+            "and keeps its normal-mode output conductance and leak in acquire (\"Behavioural model\",",
+            "section \"What the model leaves out\"). It therefore understates the recovery figure, and",
+            "the recovery bench on the transistors stays the reference for it.",
+        ]
     lines += [
         "",
         "## Every step",
         "",
         "Jump is the largest change of the output within 300 ns of the step, against its mean over the",
-        "0.5 us before. Settled is the mean output over the last 0.5 us before the next step, which is",
-        "the loop's static error at the load level reached. All figures are in millivolts.",
+        "0.5 us before, in millivolts. It stays under the step's size because the acquire loop starts",
+        "pulling as the step arrives. Step_mv is the recovery figure and settled the mean output over",
+        "the last 0.5 us before the next step, both in microvolts. After a step back to zero load the",
+        "loop has nothing left to hold, so both are near zero.",
         "",
     ]
     present = [corner for corner in CORNERS if corner in results]
-    lines.append("| Step | Size | " + " | ".join(f"{c} jump | {c} step_mv | {c} settled" for c in present) + " |")
+    lines.append("| Step | Size (mV) | " + " | ".join(f"{c} jump | {c} step_mv | {c} settled" for c in present) + " |")
     lines.append("|---|---|" + "---|---|---|" * len(present))
     for k, size in enumerate(STEPS_MV):
         cells = []
         for corner in present:
             row = results[corner]["rows"][k]
-            cells.append(f"{row['jump_mv']:.1f} | {row['step_mv']:.4f} | {row['settled_mv']:.4f}")
+            cells.append(f"{row['jump_mv']:.1f} | {microvolts(row['step_mv'] / 1e3)} | {microvolts(row['settled_mv'] / 1e3)}")
         lines.append(f"| {k + 1} | {size:+d} | " + " | ".join(cells) + " |")
     if present:
         worst = max((row["step_mv"], corner, k) for corner in present for k, row in enumerate(results[corner]["rows"]))
-        lines += ["", f"The largest step_mv is {worst[0]:.4f} mV, after step {worst[2] + 1} at {worst[1]}.", ""]
+        lines += ["", f"The largest recovery figure on the model is {worst[0]:.4f} mV, after step {worst[2] + 1} at {worst[1]},",
+                  f"where the load has reached {sum(STEPS_MV[:worst[2] + 1])} mV.", ""]
     if failures:
         lines += ["## Runs that failed", ""] + [f"- {failure}" for failure in failures] + [""]
     lines += ["![Load steps on the model at tt](plots/model_steps.png)", ""]
@@ -488,7 +519,8 @@ def two_tone_record():
         "",
         "## Every level",
         "",
-        "Output levels are in dBV of the differential peak amplitude. Slopes are to the next level up.",
+        "Output levels are in dBV of the differential peak amplitude. The slopes (fundamental / IM3)",
+        "are in dB per dB to the next level up.",
         "",
     ]
     present = [corner for corner in CORNERS if corner in results]
@@ -510,10 +542,10 @@ def two_tone_record():
     lines += ["", "Points marked * are those fitted.", "", "## Step size", "",
               f"The model bench found that a step of 10 ps moved IIP3 by 0.3 dB. Here the level of {TONE_CHECK_DBM:g} dBm",
               "is run again at other steps, and the IIP3 of that one level is",
-              "`level + (fundamental - IM3) / 2`, as the model bench reads it. The steps are fixed, so",
-              "every time point is a multiple of the step. Note that a step that does not agree with",
-              "its neighbours is not converged even where it agrees with a coarser one, so we check a",
-              "run of steps rather than one halving.", "",
+              "`level + (fundamental - IM3) / 2`, as the model bench reads it. Every time point is a",
+              "multiple of the step. We check a run of steps rather than one halving, because a single",
+              "step can be far off where its neighbours agree (design failure note \"A 5 ps step hid the",
+              "model's third-order products\").", "",
               "| Corner | " + " | ".join(f"{step * 1e12:g} ps" for step in TONE_CHECK_STEPS) + " |",
               "|---|" + "---|" * len(TONE_CHECK_STEPS)]
     finest = min(TONE_CHECK_STEPS)
@@ -618,17 +650,19 @@ def held_record(corners):
             continue
         grid = results[corner]["grid"]
         lines += [f"## Model at {corner}", "",
-                  "Held offset at the function bench's phase, then the worst over phase, both in millivolts,",
-                  "and the worst as a share of the IF amplitude at the output.", "",
-                  "| Tone offset (MHz) | " + " | ".join(f"{dbm:g} dBm" for dbm in HELD_LEVELS_DBM) + " |",
-                  "|---|" + "---|" * len(HELD_LEVELS_DBM)]
+                  "Held offset in millivolts at the function bench's phase (bench) and the worst over phase",
+                  "(worst), with the worst at -40 dBm as a share of the IF amplitude at the output.", "",
+                  "| Tone offset (MHz) | " + " | ".join(f"{dbm:g} dBm bench | {dbm:g} dBm worst" for dbm in HELD_LEVELS_DBM)
+                  + " | Share at -40 dBm |",
+                  "|---|" + "---|---|" * len(HELD_LEVELS_DBM) + "---|"]
         for offset in HELD_OFFSETS_HZ:
             cells = []
             for dbm in HELD_LEVELS_DBM:
                 found = grid[(offset, dbm)]
-                worst = abs(found["mean"]) + found["amplitude"]
-                cells.append(f"{1e3 * found['phase0']:.3f} / {1e3 * worst:.3f} ({100 * held_ratio(worst, found['if']):.0f} %)")
-            lines.append(f"| {offset / 1e6:g} | " + " | ".join(cells) + " |")
+                cells.append(f"{1e3 * found['phase0']:.3f} | {1e3 * (abs(found['mean']) + found['amplitude']):.3f}")
+            found = grid[(offset, -40.0)]
+            share = held_ratio(abs(found["mean"]) + found["amplitude"], found["if"])
+            lines.append(f"| {offset / 1e6:g} | " + " | ".join(cells) + f" | {100 * share:.0f} % |")
         lines.append("")
 
     lines += ["## Beside the transistors", "",
@@ -647,6 +681,25 @@ def held_record(corners):
                 if found else "failed | failed"
             lines.append(f"| {corner} | {float(point['if_offset_hz']) / 1e6:g} | {1e3 * float(point['rf_emf_v']):.3f} | "
                          f"{dbm:.2f} | {float(point['offset_mv']):.2f} | {model} | `{point['command']}` |")
+    compared = []
+    for corner in corners:
+        chosen = [p for p in points if p["corner"] == corner]
+        if corner in results:
+            compared += [(float(p["offset_mv"]) / 1e3, found) for p, found in zip(chosen, results[corner]["beside"])]
+    if compared:
+        inside = all(abs(held) <= abs(found["mean"]) + found["amplitude"] for held, found in compared)
+        lines += ["", "At the bench's phase the model and the transistors differ in size and sometimes in sign.",
+                  "The held value at a given phase follows the tone's phase at the moment acquire ends, which",
+                  "moves by a whole turn every 3.3 MHz over the 305 ns of acquire, so the bench's phase",
+                  "gives a different point of the sine at each offset. The model is not expected to end",
+                  "acquire at the same phase of the tone as the transistors, which release the loop through",
+                  "their own inverters and switches. We have not run the transistors over phase."]
+        if inside:
+            lines += ["Every transistor point lies within the model's worst over phase. Until the transistors",
+                      "are run over phase, the model's worst over phase is the figure for the datasheet."]
+        else:
+            lines += ["At least one transistor point lies outside the model's worst over phase, so the model",
+                      "understates the held offset there."]
     lines += ["", "## Step size", "",
               "The point at 8 MHz, -40 dBm and the bench's phase was run again at smaller steps.", "",
               "| Corner | " + " | ".join(f"{step * 1e12:g} ps (mV)" for step in HELD_CHECK_STEPS) + " |",
@@ -725,20 +778,21 @@ def plot_two_tone(result):
 
 def plot_held(grid, points):
     plt, figure, axes = _figure()
+    offsets = [f / 1e6 for f in HELD_OFFSETS_HZ]
     for dbm in HELD_LEVELS_DBM:
-        line, = axes.plot([f / 1e6 for f in HELD_OFFSETS_HZ], [1e3 * grid[(f, dbm)]["phase0"] for f in HELD_OFFSETS_HZ],
-                          "o-", markersize=3, label=f"model, {dbm:g} dBm")
         worst = [1e3 * (abs(grid[(f, dbm)]["mean"]) + grid[(f, dbm)]["amplitude"]) for f in HELD_OFFSETS_HZ]
-        axes.plot([f / 1e6 for f in HELD_OFFSETS_HZ], worst, "--", color=line.get_color(), linewidth=0.8)
+        line, = axes.plot(offsets, worst, "-", linewidth=1.2, label=f"model, {dbm:g} dBm, worst over phase")
+        axes.plot(offsets, [1e3 * abs(grid[(f, dbm)]["phase0"]) for f in HELD_OFFSETS_HZ], "o",
+                  markersize=4, markerfacecolor="none", color=line.get_color())
     if points:
-        axes.plot([float(p["if_offset_hz"]) / 1e6 for p in points], [float(p["offset_mv"]) for p in points],
-                  "k*", markersize=8, label="transistors, extracted core")
-    axes.axhline(0, color="grey", linewidth=0.8)
+        axes.plot([float(p["if_offset_hz"]) / 1e6 for p in points], [abs(float(p["offset_mv"])) for p in points],
+                  "k*", markersize=8, label="transistors, extracted core, bench phase")
+    axes.set_ylim(bottom=0)
     axes.set_xlabel("tone offset from the LO (MHz)")
-    axes.set_ylabel("mean outp - outn, 1.0 to 1.5 us (mV)")
-    axes.set_title("Offset held after acquire, bench phase (dashed: worst over phase)", fontsize=10)
+    axes.set_ylabel("|mean outp - outn|, 1.0 to 1.5 us (mV)")
+    axes.set_title("Offset held after acquire (circles: the function bench's phase)", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     _save(plt, figure, "model_held.png", "model fitted to the extracted core, tt; make model-held")
 
 

@@ -49,6 +49,17 @@ def test_step_moves_the_open_loop_output_by_its_size():
     assert records.step_current(card(), -0.025) == pytest.approx(-current / 4, rel=1e-12)
 
 
+def test_static_error_of_the_leaky_integrator():
+    # DC loop gain int_gain * (r0 || 10 kohm) / r0
+    loop = 3200 * 1e4 / (700 + 1e4)
+    assert records.static_error(card(), 0.1) == pytest.approx(0.1 / (1 + loop), rel=1e-12)
+
+
+def test_microvolts_never_shows_a_negative_zero():
+    assert records.microvolts(-2e-8) == "0.0"
+    assert records.microvolts(1.26e-5) == "12.6"
+
+
 # two-tone test
 
 def test_slopes_between_neighbours():
