@@ -91,6 +91,14 @@ def card_parameters(path):
     return {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", text)}
 
 
+def stretch_iip3_dbm():
+    limits = tomllib.loads((ROOT / "signoff" / "eucos.limits.toml").read_text())
+    for spec in limits["spec"]:
+        if spec["name"] == "iip3":
+            return float(spec["min"])
+    raise MeasureError("no iip3 row in the limits")
+
+
 def model_iip3_dbm(parameters):
     """IIP3 of the model's cubic: aip3 is the input amplitude at the intercept, across 50 ohm."""
     return fit.dbm(parameters["aip3"])
@@ -515,6 +523,10 @@ def two_tone_record():
         r = results[corner]
         span = f"{r['levels'][r['chosen'][0]]:g} to {r['levels'][r['chosen'][-1]]:g}"
         lines.append(f"| {corner} | {span} | {r['iip3']:.2f} | {r['oip3']:.2f} | {model_iip3_dbm(r['parameters']):.2f} |")
+    least = stretch_iip3_dbm()
+    below = [corner for corner in CORNERS if corner in results and results[corner]["iip3"] < least]
+    lines += ["", f"The stretch row on IIP3 asks for {least:g} dBm or more on the model. "
+              + (f"The fitted intercept misses it at {' and '.join(below)}." if below else "The fitted intercept meets it at every corner.")]
     lines += [
         "",
         "## Every level",

@@ -22,6 +22,8 @@ IIP3 in the last column.
 | slow_cold | -50 to -27.5 | -3.07 | 6.18 | -3.09 |
 | fast_hot | -47.5 to -22.5 | 1.26 | 8.76 | 1.23 |
 
+The stretch row on IIP3 asks for 0 dBm or more on the model. The fitted intercept misses it at tt and slow_cold.
+
 ## Every level
 
 Output levels are in dBV of the differential peak amplitude. The slopes (fundamental / IM3)
