@@ -13,6 +13,9 @@ from eucos_meas.table import MeasureError, column, read_table
 from . import decks, fit
 from .run import compile_model, simulate
 
+# integrator of a model fitted to a circuit whose offset loop does not act
+NO_LOOP_HZ = 1e-3
+
 
 def _point(folder, name, frequency=decks.RF_HZ):
     """One frequency of an .ac table."""
@@ -36,8 +39,14 @@ def fit_parameters(folder, printed):
     output = fit.output_fit(normal["frequency"], column(normal, "vdiff"))
     acquired = fit.output_fit(acquire["frequency"], column(acquire, "vdiff"))
     r0, c0 = fit.intrinsic_output(output["conductance"], output["capacitance"], decks.LOAD_OHM, decks.LOAD_FARAD)
-    fu_normal = fit.unity_frequency(output["loop"], r0)
-    fu_acquire = fit.unity_frequency(acquired["loop"], r0)
+    loop_found = output["loop"] > 0 and acquired["loop"] > 0
+    if loop_found:
+        fu_normal = fit.unity_frequency(output["loop"], r0)
+        fu_acquire = fit.unity_frequency(acquired["loop"], r0)
+        int_gain = 2 * math.pi * fu_normal / output["leak"]
+    else:
+        fu_normal = fu_acquire = NO_LOOP_HZ
+        int_gain = 1.0
 
     # LO port and quad-base drive, from the mixing run
     mixing = read_table(folder / "mixing.dat")
@@ -75,16 +84,18 @@ def fit_parameters(folder, printed):
     parameters = {
         "gm": gm, "aip3": aip3, "rlo": rlo, "lo_gain": lo_gain, "vsw": vsw,
         "r0": r0, "c0": c0, "vcm": vcm, "rcm": rcm,
-        "fu_normal": fu_normal, "fu_acquire": fu_acquire, "int_gain": 2 * math.pi * fu_normal / output["leak"],
+        "fu_normal": fu_normal, "fu_acquire": fu_acquire, "int_gain": int_gain,
     }
     static_share = fit.fundamental(*curve, base)
     shown = {
-        "loop_corner_normal_khz": fit.corner_frequency(normal["frequency"], column(normal, "vdiff")) / 1e3,
-        "loop_corner_acquire_mhz": fit.corner_frequency(acquire["frequency"], column(acquire, "vdiff"), 100e6) / 1e6,
+        "loop_found": int(loop_found),
         "output_fit_error_pct": 100 * output["rms_error"],
         "static_gm_ms": 1e3 * 4 * abs(static) / abs(_point(folder, "z_rf.dat")),
         "static_switching_share": static_share,
     }
+    if loop_found:
+        shown["loop_corner_normal_khz"] = fit.corner_frequency(normal["frequency"], column(normal, "vdiff")) / 1e3
+        shown["loop_corner_acquire_mhz"] = fit.corner_frequency(acquire["frequency"], column(acquire, "vdiff"), 100e6) / 1e6
     return parameters, shown
 
 

@@ -80,8 +80,20 @@ def output_fit(frequency, transimpedance, fmax=300e6):
             cost_b = cost(b)
     leak = math.exp((low + high) / 2)
     (conductance, capacitance, loop), residual = _solve(omega, admittance, leak)
-    if conductance <= 0 or capacitance <= 0 or loop <= 0:
-        raise MeasureError("the transimpedance does not fit a loaded output with an offset loop")
+
+    # A circuit whose offset loop does not act (saturated or broken) leaves a flat transimpedance
+    # down to DC. Its output is then fitted without a loop, so that the model still gives a gain.
+    if loop <= 0:
+        weight = 1 / np.abs(admittance)
+        matrix = _admittance_terms(omega, leak)[:, :2] * weight[:, None]
+        stacked = np.vstack([matrix.real, matrix.imag])
+        goal = np.concatenate([(admittance * weight).real, (admittance * weight).imag])
+        scale = np.linalg.norm(stacked, axis=0)
+        solution, *_ = np.linalg.lstsq(stacked / scale, goal, rcond=None)
+        (conductance, capacitance), loop = solution / scale, 0.0
+        residual = float(np.sum((stacked @ (solution / scale) - goal) ** 2))
+    if conductance <= 0 or capacitance <= 0:
+        raise MeasureError("the transimpedance does not fit a loaded output")
     return {"conductance": float(conductance), "capacitance": float(capacitance), "loop": float(loop),
             "leak": leak, "rms_error": math.sqrt(residual / (2 * omega.size))}
 

@@ -26,6 +26,15 @@ def test_output_fit_recovers_conductance_capacitance_and_loop():
     assert output["rms_error"] < 1e-4
 
 
+def test_output_with_no_loop_fits_without_one():
+    frequency = np.logspace(1, 9, 81)
+    s = 2j * np.pi * frequency
+    output = fit.output_fit(frequency, 2 / (1 / 70 + s * 1.4e-12))
+    assert output["loop"] == 0
+    assert output["conductance"] == pytest.approx(1 / 70, rel=1e-6)
+    assert output["capacitance"] == pytest.approx(1.4e-12, rel=1e-6)
+
+
 def test_acquire_loop_is_sixty_times_normal():
     normal = fit.output_fit(load("z_normal.dat")["frequency"], load("z_normal.dat")["vdiff"])
     acquire = fit.output_fit(load("z_acquire.dat")["frequency"], load("z_acquire.dat")["vdiff"])

@@ -73,6 +73,9 @@ on the same tone offset and source voltage, at the bench's phase and over phase.
 |---|---|---|---|---|---|---|---|
 | tt | 8 | 6.325 | -40.00 | 10.65 | 4.635 | 13.893 | `signoff sim signoff/eucos.toml function --corner tt` |
 | tt | 4 | 6.325 | -40.00 | 7.22 | -11.609 | 18.142 | `signoff sim signoff/eucos.toml function --corner tt --at if_offset=4meg` |
+| tt | 8 | 12.650 | -33.98 | 20.13 | 9.264 | 27.779 | `signoff sim signoff/eucos.toml function --corner tt --at rf_emf_amp=12.65m` |
+| slow_cold | 8 | 6.325 | -40.00 | 11.96 | 7.239 | 17.174 | `signoff sim signoff/eucos.toml function --corner slow_cold` |
+| fast_hot | 8 | 6.325 | -40.00 | 9.21 | 2.927 | 10.943 | `signoff sim signoff/eucos.toml function --corner fast_hot` |
 
 At the bench's phase the model and the transistors differ in size and sometimes in sign.
 The held value at a given phase follows the tone's phase at the moment acquire ends, which
