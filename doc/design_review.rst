@@ -123,8 +123,9 @@ runs its 30 samples at all three corners, and a row on the margin of every local
      - Acquire ends with part of an in-band tone held as offset (13 to 17 mV for the -40 dBm tone
        at 8 MHz), decaying with the normal-mode time constant.
      - moderate
-     - characterised on the model for the datasheet, which is not built yet
-     - open, listed in signoff/pending under the model
+     - characterised on the model against tone offset and level, worst over the tone's phase
+       at the end of acquire, with five transistor points on the extracted core beside it
+     - make model-held (doc/held-offset.md), datasheet
    * - R15
      - The local loops (reference, lob, vib, stage-1 common mode) were shown stable only in block
        benches.
@@ -137,7 +138,7 @@ runs its 30 samples at all three corners, and a row on the margin of every local
        between 10 and 100 MHz, so the response has a notch near 50 MHz.
      - minor
      - no change; vib was not reworked
-     - bandwidth row; to be explained in the datasheet
+     - bandwidth row; explained under the baseband curve of the datasheet
    * - R17
      - The common-mode loop gain has a pole-zero doublet near 10 kHz.
      - minor
@@ -160,18 +161,21 @@ runs its 30 samples at all three corners, and a row on the margin of every local
    * - R20
      - CI's 30 minutes were spent by the models configuration alone.
      - serious
-     - the two configurations run side by side with the cores split, the function bench runs at a
-       20 ps step (18.44 dB at tt against 18.43 dB at 16 ps), and the conversion and function
-       benches use KLU, without which the extracted core made them 5 to 15 times slower
-     - CI time, printed by .ci/run (on 2026-12-22 with the schematic core: 1146 s for the models
-       configuration on six cores beside 224 s for the drawn core on two)
+     - the two configurations run side by side on shared cores, one job a core, the function
+       bench runs at a 20 ps step (18.44 dB at tt against 18.43 dB at 16 ps), and the conversion
+       and function benches use KLU, without which the extracted core made them 5 to 15 times
+       slower; coarser steps were no faster
+     - CI time, printed by .ci/run: 2085 s for the models configuration with the extracted core
+       beside 513 s for the drawn core on 2026-12-22, over the 30-minute aim and listed in
+       signoff/pending (doc/failures/ci-time.md)
    * - R21
      - The wrong-load fault could not fail its row while the eight units were separate
        constants.
      - serious
-     - one load-length constant in the cell and in the layout script; the fault waits for the
-       model
-     - open, listed in signoff/pending
+     - one load-length constant in the cell and in the layout script, a load row of fixed height
+       in the script so that the slip draws a legal layout, and a project row on the model's own
+       gain (model_own_gain); the model fit takes an output whose loop does not act
+     - faults load_length_gain and load_length_model in signoff/eucos.toml
    * - R22
      - The recovery step was sized in an .ac from the enabled operating point, which fails on
        the same samples.

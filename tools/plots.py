@@ -16,7 +16,7 @@ from eucos_meas.waveform import rising_edge  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 OUT = ROOT / "doc" / "plots"
-FOOT = "schematic, tt 3.3 V 27 C, signoff sim; drawn by tools/plots.py"
+FOOT = "extracted core, tt 3.3 V 27 C, signoff sim; drawn by tools/plots.py"
 
 
 def passband():

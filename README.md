@@ -26,62 +26,47 @@ the drawn block.
 
 ## Results
 
-The rows of the specification are run by `signoff run signoff/eucos.toml` on the schematic of
-every block, and the drawn core by `signoff run signoff/eucos_core.toml` (DRC, LVS, extraction and
-the conversion gain with the extracted core). The figures below are from the `make test` step of
-`.ci/run` on a clean clone on 2026-12-22 (1146 s and 224 s, side by side on eight
-cores with the stock ngspice). The corners are those of the limits: tt (3.3 V, 27 C), slow_cold
-(ss, wcs, 3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The residual offset is the worst of
-30 fixed-seed mismatch samples at each corner. The worst case is the corner nearest the limit.
+Both configurations end SIGNOFF PASS. `signoff run signoff/eucos.toml` runs every row of the
+specification on the whole circuit, with the drawn core extracted from its layout (capacitance
+only) and the other blocks as schematics, and `signoff run signoff/eucos_core.toml` checks the
+drawn core alone (DRC, LVS, extraction and the conversion gain with the extracted core). The
+figures below are from the `make test` step of `.ci/run` on a clean clone on 2026-12-22 (commit
+1988287; 2085 s and 513 s, side by side on eight cores, 34 min 53 s in all, which is over the
+30-minute aim and listed as open). The corners are those of the limits: tt
+(3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The
+residual offset is the worst of 30 fixed-seed mismatch samples at each corner. The worst case is
+the corner nearest the limit. signoff labels a row "on the schematic" while any block is
+simulated from its schematic; here only the core is drawn, and it is always extracted.
 
-| Row | Limit | Worst | Corner | Status |
+| Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| recovery_enable | at most 3 mV | 0.0033 mV | fast_hot | met, schematic |
-| recovery_step | at most 3 mV | 0.22 mV | slow_cold | met, schematic |
-| residual_offset | at most 4 mV | 1.45 mV | fast_hot, sample 2 (worst of 30 at each corner) | met, schematic |
-| conversion_gain | at least 10 dB | 17.56 dB | fast_hot | met, schematic |
-| npn_vce | at most 1.5 V | 1.29 V | fast_hot | met, schematic |
-| power | at most 43 mW | 34.1 mW | tt | met, schematic |
-| passband (droop) | at most 1 dB | 0.40 dB | fast_hot | met, schematic |
-| passband_fast_cold (project row, fast_hot at -40 C and 3.0 V) | at most 1 dB | 0.52 dB | fast_hot | met, schematic |
-| bandwidth | at least 12 MHz | 20.6 MHz | fast_hot | met, schematic |
-| acquire_corner | at least 2.4 MHz | 5.63 MHz | fast_hot | met, schematic |
-| dm_margin_normal | at least 55 deg | 89.9 deg | fast_hot | met, schematic |
-| dm_margin_acquire | at least 55 deg | 80.2 deg | fast_hot | met, schematic |
-| cm_margin_normal | at least 55 deg | 73.8 deg | tt | met, schematic |
-| cm_margin_acquire | at least 55 deg | 108.3 deg | tt | met, schematic |
-| local_loop_margin | at least 55 deg | 61.9 deg | fast_hot, vib loop in acquire mode | met, schematic |
-| function_tt | at least 10 dB | 18.49 dB | tt | met, schematic |
-| function | at least 10 dB | 17.57 dB | fast_hot | met, schematic |
-| core_gain (drawn core) | at least 10 dB | 18.38 dB | tt; 19.02 dB at slow_cold; no value at fast_hot | open, extracted |
-| model_gain | at most 0.5 dB | none | | open: no model yet |
-| noise_figure (stretch) | at most 14 dB | 9.38 dB | fast_hot | met, schematic estimate |
-| iip3 (stretch) | at least 0 dBm | none | | open: no model yet |
+| recovery_enable | at most 3 mV | 0.077 mV | slow_cold | extracted |
+| recovery_step | at most 3 mV | 0.25 mV | fast_hot | extracted |
+| residual_offset | at most 4 mV | 2.79 mV | fast_hot, sample 24 (worst of 30 at each corner) | extracted |
+| conversion_gain | at least 10 dB | 17.44 dB | fast_hot | extracted |
+| npn_vce | at most 1.5 V | 1.29 V | fast_hot | extracted |
+| power | at most 43 mW | 34.1 mW | tt | extracted |
+| passband (droop) | at most 1 dB | 0.39 dB | fast_hot | extracted |
+| passband_fast_cold (project row, fast_hot at -40 C and 3.0 V) | at most 1 dB | 0.51 dB | fast_hot | extracted |
+| bandwidth | at least 12 MHz | 20.6 MHz | fast_hot | extracted |
+| acquire_corner | at least 2.4 MHz | 5.59 MHz | fast_hot | extracted |
+| dm_margin_normal | at least 55 deg | 90.0 deg | fast_hot | extracted |
+| dm_margin_acquire | at least 55 deg | 80.5 deg | fast_hot | extracted |
+| cm_margin_normal | at least 55 deg | 75.6 deg | tt | extracted |
+| cm_margin_acquire | at least 55 deg | 110.3 deg | tt | extracted |
+| local_loop_margin | at least 55 deg | 61.8 deg | fast_hot, vib loop in acquire mode | extracted |
+| function_tt | at least 10 dB | 18.36 dB | tt | extracted |
+| function | at least 10 dB | 17.43 dB | fast_hot | extracted |
+| model_gain | at most 0.5 dB | 0.25 dB | slow_cold | model against extracted |
+| model_own_gain (project row) | at least 10 dB | 17.51 dB | fast_hot | model |
+| core_gain (drawn core configuration) | at least 10 dB | 17.44 dB | fast_hot | extracted |
+| noise_figure (stretch) | at most 14 dB | 9.33 dB | fast_hot | extracted, estimate |
+| iip3 (stretch) | at least 0 dBm | -3.11 dBm | slow_cold; -0.54 dBm at tt, 1.23 dBm at fast_hot | model, missed at two corners |
 
-The verdicts of that run were SIGNOFF OPEN for both configurations. What stays open is in `signoff/pending`.
-
-The extracted core was also put in every bench of the models configuration (a `[[cell]]` with
-the core's layout) and run one bench at a time with `signoff sim`, at the three corners. These
-rows held with the extracted core:
-
-| Row | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| recovery_enable (mV) | 0.073 | 0.077 | 0.069 | at most 3 |
-| recovery_step (mV) | 0.034 | 0.133 | 0.250 | at most 3 |
-| passband droop (dB) | 0.32 | 0.26 | 0.39 | at most 1 |
-| bandwidth (MHz) | 22.7 | 27.9 | 20.6 | at least 12 |
-| acquire_corner (MHz) | 6.87 | 10.03 | 5.59 | at least 2.4 |
-| dm_margin_normal / acquire (deg) | 90.1 / 82.8 | 90.1 / 86.5 | 90.0 / 80.5 | at least 55 |
-| cm_margin_normal / acquire (deg) | 75.6 / 110.3 | 82.2 / 113.1 | 76.3 / 115.3 | at least 55 |
-| local_loop_margin (deg) | 67.1 | 74.8 | 61.8 | at least 55 |
-| conversion_gain (dB), drawn core configuration, KLU | 18.38 | 19.02 | no value | at least 10 |
-
-The conversion and function benches did not run in CI time with the extracted core. With
-ngspice's default solver the extracted coupling capacitors slow them by 5 to 15 times, past the
-30-minute limit of a run at slow_cold, and with KLU, which is as fast as the schematic, the
-operating point at fast_hot does not converge. The conversion gain with the extracted core is
-therefore met at tt and slow_cold in the drawn core's configuration and open at fast_hot, and the
-models configuration still simulates the schematic core. Both stand in `signoff/pending`.
+The drawn core has no DRC violation in the kit's KLayout deck and its LVS matches. Each planted
+fault was caught (table below). `signoff/pending` lists what stays open: the `lob` clamp at one
+crossing of the ranges, the stretch IIP3 and CI's time. The datasheet, `doc/datasheet.md`, has the key
+parameters over the corners and the main curves.
 
 ![Baseband response at tt](doc/plots/passband_tt.png)
 ![Recovery at tt](doc/plots/recovery_tt.png)
@@ -93,21 +78,25 @@ two recovery windows. The bump between them is the 2 MHz probe that sizes the lo
 ## Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last
+ngspice, OpenVAF, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, runs every bench on the whole circuit at the typical corner and prints signoff's row lines |
-| `make test` | installs the Python packages, runs the measurement and sizing tests, draws the core, then runs `signoff run` on both configurations in `signoff/` side by side, prints each log with its time, and prints `signoff/pending` |
+| `make test` | installs the Python packages, runs the measurement, model and sizing tests, draws the core, builds the model, then runs `signoff run` on both configurations in `signoff/` side by side, prints each log with its time, and prints `signoff/pending` |
 
 `.ci/run` installs make from apt and calls `make test`. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make layout` | writes `build/gds/eucos_core.gds` from `layout/core.py` |
+| `make model` | compiles `model/eucos.va` to `build/model/eucos.osdi` |
 | `make plots` | redraws the curves and the layout picture in `doc/plots/` |
+| `make datasheet-plots` | the transistor curves of the datasheet, with their runs in `doc/datasheet-curves.md` |
+| `make model-steps`, `make model-two-tone`, `make model-held` | the records on the model: gain-step sequences, the two-tone test and the offset held after acquire |
+| `make noise-estimate` | the baseband noise estimate beside the noise bench's figure, in `doc/noise.md` |
 | `make sizing` | prints the device sizes from the gm/ID and fT sweeps |
 | `make recovery-mismatch CORNER=tt` | the recovery bench over 30 mismatch samples at one corner |
 | `make headroom` | the headroom table over the corners and crossings |
@@ -145,31 +134,47 @@ The drawn block `eucos_core` has these ports besides the ones above (`vcc`, `gnd
 
 ## Key parameters
 
-From the same CI run, on the schematic. Min and max are over the three corners.
+From the same CI run. Min and max are over the three corners, and typ is tt. The datasheet
+(`doc/datasheet.md`) has the full table and the curves.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Conversion gain (RF at LO + 8 MHz, -40 dBm) | 17.56 | 18.51 | 19.16 | dB | schematic |
-| Conversion gain with the extracted core | 18.38 | 18.38 | 19.02 | dB | extracted, tt and slow_cold only |
-| Conversion gain from enable, 1.0 to 1.5 us | 17.57 | 18.49 | 19.12 | dB | schematic |
-| Upper -3 dB frequency | 20.6 | 22.6 | 27.8 | MHz | schematic |
-| Normal-mode lower corner | 38.6 | 43.1 | 47.6 | kHz | schematic |
-| Droop from 1 MHz to 150 kHz | 0.26 | 0.33 | 0.40 | dB | schematic |
-| Acquire-mode lower corner | 5.63 | 6.84 | 9.51 | MHz | schematic |
-| Residual offset, worst of 30 samples at each corner | 1.23 | 1.35 | 1.45 | mV | schematic |
-| Recovery after the 100 mV load step | 0.058 | 0.058 | 0.22 | mV | schematic |
-| DM loop phase margin, acquire | 80.2 | 82.2 | 85.3 | deg | schematic |
-| CM loop phase margin, normal | 73.8 | 73.8 | 81.8 | deg | schematic |
-| Smallest local loop margin (vib loop) | 61.9 | 67.0 | 74.7 | deg | schematic |
-| Largest npn13G2 Vce | 1.17 | 1.24 | 1.29 | V | schematic |
-| Supply power | 30.2 | 34.1 | 37.9 | mW | schematic |
-| Output common mode | 1.74 | 2.14 | 2.55 | V | schematic |
-| DSB noise figure, estimate | 7.3 | 8.4 | 9.4 | dB | schematic estimate |
+| Conversion gain (RF at LO + 8 MHz, -40 dBm) | 17.44 | 18.38 | 19.02 | dB | extracted |
+| Conversion gain from enable, 1.0 to 1.5 us | 17.43 | 18.36 | 18.97 | dB | extracted |
+| Conversion gain of the model | 17.51 | 18.56 | 19.27 | dB | model |
+| Upper -3 dB frequency | 20.6 | 22.7 | 27.9 | MHz | extracted |
+| Normal-mode lower corner | 38.3 | 42.8 | 47.2 | kHz | extracted |
+| Droop from 1 MHz to 150 kHz | 0.26 | 0.32 | 0.39 | dB | extracted |
+| Acquire-mode lower corner | 5.59 | 6.87 | 10.03 | MHz | extracted |
+| Residual offset, worst of 30 samples at each corner | 1.84 | 2.35 | 2.79 | mV | extracted |
+| Recovery after the 100 mV load step | 0.034 | 0.034 | 0.25 | mV | extracted |
+| DM loop phase margin, acquire | 80.5 | 82.8 | 86.5 | deg | extracted |
+| CM loop phase margin, normal | 75.6 | 75.6 | 82.2 | deg | extracted |
+| Smallest local loop margin (vib loop) | 61.8 | 67.0 | 74.8 | deg | extracted |
+| Largest npn13G2 Vce | 1.17 | 1.24 | 1.29 | V | extracted |
+| Supply power | 30.2 | 34.1 | 37.9 | mW | extracted |
+| Output common mode | 1.74 | 2.15 | 2.55 | V | extracted |
+| DSB noise figure, RF estimate with the LO static | 7.31 | 8.38 | 9.33 | dB | extracted, estimate |
+| IIP3, two tones at LO + 8 and + 9 MHz | -3.11 | -0.54 | 1.23 | dBm | model |
 
-The typical column is tt. The noise figure is an estimate. ngspice has no periodic noise
-analysis, so the noise bench runs .noise with the LO static and takes the noise of the RF path
-at 2.44 GHz, referred to the 50 ohm source at 290 K. It leaves out the switching noise of the
-quad and the folding of baseband noise.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs
+.noise with the LO static and takes the noise of the RF path at 2.44 GHz, referred to the 50 ohm
+source at 290 K. It leaves out the switching noise of the quad and the folding of baseband noise.
+A second estimate, which refers the baseband output noise to the input by the conversion gain,
+gives 20.0 to 20.3 dB (`doc/noise.md`).
+
+## The model
+
+`model/eucos.va` is one Verilog-A module, compiled by OpenVAF, with the conversion gain and output
+pole, the offset loop as a leaky integrator whose corner moves smoothly with `acq`, the offsets
+and a third-order input term. The `model` bench of the models configuration fits its parameters
+at each corner to block runs of the transistors (output transimpedance in both modes, the RF
+response with the LO static, a short mixing run and a compression run, all with the extracted
+core), runs the conversion bench's own deck on the transistors, then the model on the same
+stimulus and a two-tone run on the model. It prints the gain error, the model's own gain, IIP3 and
+every fitted parameter (`doc/model.md`). The bench takes 4 to 5 minutes of one core a corner,
+over the 4 minutes that the architecture's budget gives it, because the transistors' own
+conversion run alone takes 3 minutes with the extracted core.
 
 ## Layout
 
@@ -203,12 +208,13 @@ signoff here.
 | View or check | State | Shown by |
 |---|---|---|
 | Schematic | every block, hand-written SPICE in `cells/` | `make sizing` and `tests/test_sizing.py` tie the main sizes to the sweeps |
-| Schematic simulation | every row of the limits at the three corners | `signoff run signoff/eucos.toml` (`build/signoff/eucos/report.json`), `make crossings`, `make headroom` and the records below |
+| Schematic simulation | every row at the three corners, before the core was drawn, and the records on the schematic | `make crossings`, `make headroom` and the records below |
 | Layout | `eucos_core` drawn by `layout/core.py` | `make layout`, picture above |
 | Extraction | Magic, capacitance only | `signoff run signoff/eucos_core.toml`, check pex (`build/signoff/eucos_core/report.json`) |
-| Extracted simulation | core_gain met at tt and slow_cold, open at fast_hot; recovery, passband and stability met at the three corners | core_gain in `signoff run signoff/eucos_core.toml`; the others by `signoff sim` with the core's layout (table above) |
+| Extracted simulation | every row of the specification met at the three corners with the extracted core | `signoff run signoff/eucos.toml` and `signoff run signoff/eucos_core.toml`, CI run of 2026-12-22 (`build/signoff/eucos/report.json`) |
 | DRC | no violation | `signoff run signoff/eucos_core.toml`, check drc |
 | LVS | match | `signoff run signoff/eucos_core.toml`, check lvs |
+| Model | fitted at each corner, within 0.25 dB of the transistors | `model` bench in `signoff run signoff/eucos.toml` |
 
 ## Records
 
@@ -216,12 +222,17 @@ Runs too long for CI, each made by its make target or command, failures included
 
 | Record | Command | Source | Result |
 |---|---|---|---|
-| offset shares and second draw | `python3 tools/offset_shares.py`, `signoff sim ... offset --samples 30 --seed 11` | schematic | `doc/offset-shares.md`: stage-1 npn arrays set most of the sigma (0.67 mV at tt); worst of 30 1.13 to 1.70 mV on both draws, before the stage-2 loads went to 325 ohm (the CI run above gives 1.23 to 1.45 mV) |
+| offset shares and second draw | `python3 tools/offset_shares.py`, `signoff sim ... offset --samples 30 --seed 11` | schematic | `doc/offset-shares.md`: stage-1 npn arrays set most of the sigma (0.67 mV at tt); worst of 30 1.13 to 1.70 mV on both draws, before the stage-2 loads went to 325 ohm (the CI run above, on the extracted core and so on other dice, gives 1.84 to 2.79 mV) |
 | loop-corner spread | scratch sweep of 270 points | schematic | `doc/corner-spread.md`: 33 to 55 kHz, droop 0.52 dB at worst, before the stage-2 loads went to 325 ohm |
 | recovery over mismatch | `make recovery-mismatch CORNER=...` | schematic | `doc/recovery-mismatch.md`: every one of 30 samples within 3 mV at each corner, worst 1.72 mV |
 | crossings | `make crossings` | schematic | `doc/crossings.md`: every row holds; the lob loop sits at its clamp at ff, bcs, 3.0 V, -40 C |
 | headroom | `make headroom` | schematic | `doc/headroom.md` |
 | common-mode settling | see the document | schematic | `doc/cm-settling.md` |
+| datasheet curves | `make datasheet-plots` | extracted | `doc/datasheet-curves.md`: passband, recovery, loop gains, gain against LO power and over the channels, offset over 30 samples at each corner (worst 2.79 mV at fast_hot) |
+| noise estimate | `make noise-estimate` | extracted | `doc/noise.md`: baseband output noise referred to the input, 19.9 to 20.3 dB DSB, beside the RF estimate of 7.3 to 9.3 dB |
+| gain-step sequences | `make model-steps` | model, with the transistors' recovery bench | `doc/model-steps.md`: 16 steps of 25 to 200 mV in both directions, worst 0.064 mV on the model; the model reads the first step 3.7 to 25 times lower than the transistors |
+| two-tone test | `make model-two-tone` | model | `doc/model-two-tone.md`: IIP3 -0.49, -3.07 and 1.26 dBm at tt, slow_cold and fast_hot |
+| offset held after acquire | `make model-held` | model, with five transistor points | `doc/held-offset.md`: 10.9 to 17.2 mV worst over phase for a -40 dBm tone at 8 MHz, 9.2 to 12.0 mV on the transistors at the function bench's phase |
 
 ## Layout of the repository
 
@@ -231,9 +242,11 @@ Runs too long for CI, each made by its make target or command, failures included
 | `layout/` | `core.py`, the layout script of `eucos_core`, and `png.py` for its picture |
 | `benches/` | ngspice testbenches, one per bench of the limits, and the headroom bench |
 | `eucos_meas/` | measurement code that the benches run as their post step |
+| `model/` | the Verilog-A model |
+| `eucos_model/` | the model bench (block runs, fit, comparison) and the records on the model |
 | `sizing/` | gm/ID tables of sg13_hv MOS and the fT curve of npn13G2, and the sizes they give |
 | `signoff/` | the two configurations, the locked limits and the open items |
-| `records/` | the configuration of the crossings, for the recorded make targets |
+| `records/` | the configuration of the crossings and the transistor points of the held-offset record |
 | `tests/` | tests of the measurement code and the sizing, synthetic cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | setup, the side-by-side sign-off run, plots, records and the offset-share script |
 | `doc/` | design review table, records, design failure notes, plots |
@@ -267,28 +280,40 @@ Where the circuit departs from the plan:
   converge (the npn13G2 thermal node at near-zero current). The recovery bench sizes its load
   step from a 2 MHz probe inside the transient, which also avoids the 6 % error of an `.ac`
   reading that leaves out self-heating (`doc/failures/recovery-step-probe.md`).
+- The conversion and function benches run ngspice's KLU solver, which keeps them within CI's time
+  with the extracted core's 1,600 coupling capacitors. KLU needs a 1 Tohm shunt on every node for
+  the conversion bench's operating point at fast_hot, and 1 nS of gmin for the function bench's,
+  which starts with every block off (`doc/failures/extracted-transient-time.md`). The noise bench
+  keeps the default solver, because KLU breaks `.noise`.
 - The stability bench breaks each loop with a series source, 0 V at DC, so its operating point
   is that of the closed circuit (`doc/failures/stability-break-operating-point.md`). It reads
   the DM and CM loops and every local loop (bias reference, `lob`, `vib`, stage-1 common mode)
   in both modes. The smallest local margin is the `vib` loop's.
 - The function bench also prints offset_mv, the mean output from 1.0 to 1.5 us with the LO and
-  RF running. It is about 13 mV at tt and is no row of the limits. It is the part of the 8 MHz
-  test tone that the loop captured when acquire ended, since 8 MHz lies inside the acquire
-  bandwidth, and it decays with the normal-mode time constant of about 3.8 us.
+  RF running. It is 9.2 to 12.0 mV over the corners (extracted) and is no row of the limits. It
+  is the part of the 8 MHz test tone that the loop captured when acquire ended, since 8 MHz lies
+  inside the acquire bandwidth, and it decays with the normal-mode time constant of about 3.8 us.
+  The record on the model gives it against tone offset, level and phase (`doc/held-offset.md`).
+- The conversion gain has not saturated at the 0 dBm LO of the specification. It grows by about
+  1 dB for each dB of LO power (10.8 dB at -6 dBm at tt, `doc/datasheet-curves.md`).
 - At the crossing ff, bcs, 3.0 V, -40 C, `lob` sits at its clamp 0.1 V under VCC, so the `lob`
   loop has no gain and the quad emitters are not held at their replica level. Every row holds
   there (conversion gain 19.6 dB), and the case is listed in `signoff/pending`.
 
 ## Planted faults
 
-| Fault | Patch | Configuration | Must fail | Seen |
+| Fault | Patch | Configuration | Must fail | Seen in the CI run of 2026-12-22 |
 |---|---|---|---|---|
-| the core's `acq` pin wired to gnd at the top level | `tests/faults/acq_stage1.patch` | `signoff/eucos.toml` | recovery_step | caught: recovery_step 75.9 to 79.6 mV over the three corners (CI run of 2026-12-22) |
-| quad device Q5's base drawn on lo_p instead of lo_n | `tests/faults/quad_base_swap.patch`, rebuilt by `make layout` | `signoff/eucos_core.toml` | lvs | caught by lvs: port lo_p has one npn13G2 base too many and lo_n one too few (CI run of 2026-12-22) |
+| the core's `acq` pin wired to gnd at the top level | `tests/faults/acq_stage1.patch` | `signoff/eucos.toml` | recovery_step | caught: 76.4 to 80.1 mV over the three corners |
+| the load unit's length slipped by ten (4.17 um) in the layout script, all eight units | `tests/faults/load_length.patch`, rebuilt by `make layout` | `signoff/eucos.toml` | conversion_gain (fault load_length_gain) | caught: -0.27 to 1.29 dB |
+| the same slip | the same | `signoff/eucos.toml` | model_own_gain (fault load_length_model) | caught: -1.47 to 0.20 dB |
+| quad device Q5's base drawn on lo_p instead of lo_n | `tests/faults/quad_base_swap.patch`, rebuilt by `make layout` | `signoff/eucos_core.toml` | lvs | caught by lvs |
 
 The acquire fault patches the top level, because the models configuration simulates the netlist
-extracted from the GDS, which a patch to the core's schematic would not reach. The fault with a
-wrong load value waits for the model, whose gain it must move, and stands in `signoff/pending`.
+extracted from the GDS, which a patch to the core's schematic would not reach. The load-length
+slip draws a legal layout because the load row keeps its height and the units hang from the
+vcc bus (`doc/failures/load-length-fault.md`). With it the offset loop no longer acts, and the
+model is then fitted without one.
 
 Design failures met while building, with cause and fix, are in `doc/failures/`. The design review
 table is `doc/design_review.rst`.
