@@ -118,9 +118,7 @@ def figures(folder):
 
     simulate(folder, "model_two_tone", decks.model_two_tone(osdi, parameters))
     table = read_table(folder / "model_two_tone.dat")
-    first, second = decks.TONE_IF_HZ
-    amplitudes = fit.tones(table["time"], column(table, "vdiff"), [first, second, 2 * first - second, 2 * second - first],
-                           decks.TONE_START, decks.TONE_STOP)
+    amplitudes = fit.tones(table["time"], column(table, "vdiff"), decks.TONE_FIT_HZ, decks.TONE_START, decks.TONE_STOP)
     iip3 = fit.two_tone_iip3(decks.TONE_DBM, amplitudes[:2], amplitudes[2:])
 
     result = {

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from eucos_meas.benches import matched_source_volts
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "eucos.sp"
 CONVERSION = ROOT / "benches" / "conversion.sp"
@@ -30,13 +32,14 @@ COMPRESSION_STOP = 5e-9
 # two-tone run on the model: each tone at -30 dBm, IF 8 and 9 MHz, products at 7 and 10 MHz
 TONE_DBM = -30.0
 TONE_IF_HZ = (8e6, 9e6)
+TONE_FIT_HZ = (*TONE_IF_HZ, 2 * TONE_IF_HZ[0] - TONE_IF_HZ[1], 2 * TONE_IF_HZ[1] - TONE_IF_HZ[0])
 TONE_START = 100e-9
 TONE_STOP = 1.1e-6
 
 
 def emf(dbm):
     """Peak EMF of a 50 ohm source that delivers dbm into a matched load."""
-    return 2 * (2 * 50 * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+    return 2 * matched_source_volts(dbm)
 
 
 def top_level():

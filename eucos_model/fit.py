@@ -189,8 +189,13 @@ def dbm(amplitude, ohm=50.0):
     return 10 * math.log10(amplitude ** 2 / (2 * ohm) / 1e-3)
 
 
+def two_tone_levels_db(fundamentals, products):
+    """Mean output level in dB of the two tones and of the two third-order products."""
+    return (20 * math.log10(float(np.mean(np.abs(fundamentals)))),
+            20 * math.log10(float(np.mean(np.abs(products)))))
+
+
 def two_tone_iip3(input_dbm, fundamentals, products):
     """IIP3 in dBm from the output amplitudes of the two tones and of the two third-order products."""
-    fundamental_db = 20 * math.log10(np.mean(np.abs(fundamentals)))
-    product_db = 20 * math.log10(np.mean(np.abs(products)))
+    fundamental_db, product_db = two_tone_levels_db(fundamentals, products)
     return input_dbm + (fundamental_db - product_db) / 2

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from eucos_meas import limits
 from eucos_meas.benches import function as function_figures
 from eucos_meas.table import MeasureError, column, read_table
 from eucos_meas.waveform import tone_amplitude, window_max_abs, window_mean
@@ -58,11 +59,7 @@ def workers():
 
 
 def supply(corner):
-    limits = tomllib.loads((ROOT / "signoff" / "eucos.limits.toml").read_text())
-    for entry in limits["corner"]:
-        if entry["name"] == corner:
-            return float(entry["vdd"])
-    raise MeasureError(f"no corner {corner} in the limits")
+    return float(limits.corner(corner)["vdd"])
 
 
 # fitted model cards
@@ -92,11 +89,7 @@ def card_parameters(path):
 
 
 def stretch_iip3_dbm():
-    limits = tomllib.loads((ROOT / "signoff" / "eucos.limits.toml").read_text())
-    for spec in limits["spec"]:
-        if spec["name"] == "iip3":
-            return float(spec["min"])
-    raise MeasureError("no iip3 row in the limits")
+    return float(limits.spec("iip3")["min"])
 
 
 def model_iip3_dbm(parameters):
@@ -450,12 +443,8 @@ def steps_record():
 
 def two_tone_amplitudes(folder):
     table = read_table(folder / "two_tone.dat")
-    first, second = decks.TONE_IF_HZ
-    found = fit.tones(table["time"], column(table, "vdiff"), [first, second, 2 * first - second, 2 * second - first],
-                      decks.TONE_START, decks.TONE_STOP)
-    fundamental = 20 * math.log10(float(np.mean(np.abs(found[:2]))))
-    product = 20 * math.log10(float(np.mean(np.abs(found[2:]))))
-    return fundamental, product
+    found = fit.tones(table["time"], column(table, "vdiff"), decks.TONE_FIT_HZ, decks.TONE_START, decks.TONE_STOP)
+    return fit.two_tone_levels_db(found[:2], found[2:])
 
 
 def two_tone_point(task):

@@ -5,12 +5,11 @@ import datetime
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from eucos_meas import MeasureError, read_table  # noqa: E402
+from eucos_meas import MeasureError, limits, read_table  # noqa: E402
 from eucos_meas.benches import conversion, noise  # noqa: E402
 from eucos_meas.noise_estimate import band_power, dsb_noise_figure_db, referred_density  # noqa: E402
 from eucos_meas.table import column  # noqa: E402
@@ -28,8 +27,7 @@ COMMANDS = [
 
 
 def corner_temperatures():
-    limits = tomllib.loads((ROOT / "signoff" / "eucos.limits.toml").read_text())
-    return {corner["name"]: float(corner["temp"]) for corner in limits["corner"]}
+    return {name: float(corner["temp"]) for name, corner in limits.corners().items()}
 
 
 def noise_folder(corner):
