@@ -30,5 +30,14 @@ change and the same patch, on a scratch copy:
 | `signoff sim signoff/eucos.toml conversion --corner tt`, then `--corner slow_cold,fast_hot` | conversion_gain 0.63, 1.29 and -0.27 dB at tt, slow_cold and fast_hot (at least 10), npn_vce 1.83 to 1.85 V (at most 1.5), extracted core |
 
 The models configuration simulates an extracted core whose sizes differ from its schematic, so
-the fault reaches the conversion bench once the drawing stays legal. Until the layout script
-has this change, the fault stays open.
+the fault reaches the conversion bench once the drawing stays legal. The layout script now has
+this change.
+
+The model bench then stopped on the patched copy ("the transimpedance does not fit a loaded output
+with an offset loop"), because with 68 ohm loads the offset loop no longer acts and the output
+transimpedance is flat down to 10 Hz (142.7 ohm differential at tt). A row with no value is no
+catch either. The fit now falls back to an output with no loop when the loop term comes out
+non-positive, and the model's integrator is then set to 1 mHz. On the patched copy at tt the
+model bench gave a model gain of -0.49 dB against 0.63 dB on the transistors, and the CI run of
+2026-12-22 caught both faults (conversion_gain -0.27 to 1.29 dB, model_own_gain -1.47 to
+0.20 dB, extracted and model).
