@@ -32,7 +32,8 @@ only) and the other blocks as schematics, and `signoff run signoff/eucos_core.to
 drawn core alone (DRC, LVS, extraction and the conversion gain with the extracted core). The
 figures below are from the `make test` step of `.ci/run` on a clean clone on 2026-12-22 (commit
 1988287; 2085 s and 513 s, side by side on eight cores, 34 min 53 s in all, which is over the
-30-minute aim and listed as open). The corners are those of the limits: tt
+30-minute aim and listed as open; a second clean-clone run on commit 01b8002 gave the same
+figures in 33 min 56 s). The corners are those of the limits: tt
 (3.3 V, 27 C), slow_cold (ss, wcs, 3.0 V, -40 C) and fast_hot (ff, bcs, 3.6 V, 85 C). The
 residual offset is the worst of 30 fixed-seed mismatch samples at each corner. The worst case is
 the corner nearest the limit. signoff labels a row "on the schematic" while any block is

@@ -2,7 +2,9 @@
 
 The clean-clone CI run of 2026-12-22 passed in 34 min 53 s, over the specification's aim of
 30 minutes. `signoff run signoff/eucos.toml` took 2085 s (spec 1590 s, then faults 494 s) with
-seven jobs on eight cores, beside 513 s for the drawn core's configuration on one job.
+seven jobs on eight cores, beside 513 s for the drawn core's configuration on one job. A second
+clean-clone run on the same day (commit 01b8002, same figures) passed in 33 min 56 s: 2026 s
+(spec 1563 s, faults 462 s) beside 469 s.
 
 The spec phase runs the benches in the order of the rows in the limits, so the 90 offset samples
 (about 40 s each with the extracted core) fill the cores for the first 416 s, and the three
